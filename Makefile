@@ -1,0 +1,26 @@
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all test pytest signoff vco clean
+
+all: vco
+
+# main job: the VCO at the typical corner
+vco:
+	signoff sim signoff/vco.toml vco isf --corner tt --samples 0 --out build/vco
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff:
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; \
+	exit $$status
+
+test: pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,161 @@
+"""Whole-VCO transient runs for the command benches, through signoff's header and netlist."""
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from tank import inject, waveform
+
+ROOT = Path(__file__).resolve().parent.parent
+CODES = range(8)
+TARGET_HZ = 2.45e9
+TANK = ("v(xvco.tankp)", "v(xvco.tankn)")
+KICK = "ikick xvco.tankn xvco.tankp pulse(0 2m 0.1n 50p 50p 200p 1)"
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set ngbehavior=hsa
+"""
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def corner():
+    """Corner settings from signoff's environment."""
+    try:
+        return {
+            "name": os.environ["SIGNOFF_CORNER"],
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "header": Path(os.environ["SIGNOFF_HEADER"]),
+            "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+            "dir": Path(os.environ["SIGNOFF_DIR"]),
+        }
+    except KeyError as missing:
+        raise BenchError(f"not run by signoff: {missing} is not set") from None
+
+
+def vco_subcircuit():
+    """circuits/vco.spice without its includes, which signoff's netlist replaces."""
+    text = (ROOT / "circuits" / "vco.spice").read_text()
+    return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
+
+
+def fixture(vdd, vtune, code, supply=None):
+    """Sources, loads and the VCO, as benches/vco.sp has them, with en high from the start."""
+    supply = vdd if supply is None else supply
+    bits = [(code >> bit) & 1 for bit in (2, 1, 0)]
+    return f"""
+vsup sup 0 {supply}
+rsup sup vdd 0.5
+cdec vdd 0 200p
+vref refsup 0 {supply}
+iref refsup iref {{iref}}
+rref refsup iref 1meg
+ven enr 0 {supply}
+ren enr en 1k
+vtun tunr 0 {vtune}
+rtun tunr vtune 1k
+ctun vtune 0 50p
+vb2 b2r 0 {bits[0] * supply}
+rb2 b2r b2 1k
+vb1 b1r 0 {bits[1] * supply}
+rb1 b1r b1 1k
+vb0 b0r 0 {bits[2] * supply}
+rb0 b0r b0 1k
+
+xvco vdd 0 iref en vtune b2 b1 b0 outp outn vco
+
+xlnp lp outp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlpp lp outp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlnn ln outn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlpn ln outn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+"""
+
+
+def header():
+    where = corner()
+    return f".include {where['header']}\n.include {where['netlist']}"
+
+
+def circuit(setting, extra=""):
+    return "\n".join([vco_subcircuit(), fixture(**setting), extra])
+
+
+def run(name, deck, stop):
+    """Run a deck in its own folder below the bench's and return its waveforms by name."""
+    folder = corner()["dir"] / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    try:
+        return inject.run_deck(deck, folder, stop)
+    except inject.SimulationError as error:
+        raise BenchError(str(error)) from None
+
+
+# SETTLED OSCILLATION
+
+def oscillation(name, setting, settle=60e-9, window=10e-9, step=5e-12, extra="", probes=()):
+    """Frequency, differential amplitude and probe means after a kick that rings the tank up at once."""
+    stop = settle + window
+    deck = inject.build_deck(header(), circuit(setting, KICK + "\n" + extra), stop, step, [*TANK, *probes],
+                             title="settled oscillation", initial="op")
+    waves = run(name, deck, stop)
+    time = waves["time"]
+    late = time >= settle
+    if late.sum() < 10:
+        raise BenchError(f"{name}: the run stopped before its measuring window")
+    differential = waves[TANK[0]][late] - waves[TANK[1]][late]
+    try:
+        return {
+            "frequency": waveform.frequency(time[late], differential, cycles=20),
+            "amplitude": waveform.peak_amplitude(time[late], differential, cycles=20),
+            "probes": {name: float(waves[name.lower()][late].mean()) for name in probes},
+        }
+    except waveform.WaveformError as error:
+        raise BenchError(f"{name}: {error}") from None
+
+
+# BAND AND TUNING SEARCH
+
+def find_setting(target=TARGET_HZ, vdd=None, tolerance=1e6, limit=8):
+    """Band code and vtune that give the target frequency at this corner.
+
+    Frequency falls with code. The code whose range holds the target nearest its middle (on a
+    log scale) is taken, and vtune is found inside that range.
+    """
+    vdd = corner()["vdd"] if vdd is None else vdd
+    ranges = {}
+    for code in CODES:
+        low = oscillation(f"search_c{code}_hi", {"vdd": vdd, "vtune": vdd, "code": code})["frequency"]
+        high = oscillation(f"search_c{code}_lo", {"vdd": vdd, "vtune": 0.0, "code": code})["frequency"]
+        ranges[code] = (min(low, high), max(low, high), high >= low)
+    inside = [code for code, (low, high, _) in ranges.items() if low <= target <= high]
+    if not inside:
+        spans = ", ".join(f"{code:03b}: {low / 1e9:.4f} to {high / 1e9:.4f} GHz"
+                          for code, (low, high, _) in ranges.items())
+        raise BenchError(f"no band code reaches {target / 1e9:.3f} GHz ({spans})")
+    code = min(inside, key=lambda c: abs(np.log(target / np.sqrt(ranges[c][0] * ranges[c][1]))))
+    low, high, falling = ranges[code]
+
+    # Illinois steps inside the bracket, because the C-V bends sharply near its ends
+    bracket = [[0.0, (high if falling else low) - target], [vdd, (low if falling else high) - target]]
+    kept = None
+    for attempt in range(limit):
+        (v0, e0), (v1, e1) = bracket
+        vtune = float((v0 * e1 - v1 * e0) / (e1 - e0))
+        frequency = oscillation(f"search_c{code}_{attempt}",
+                                {"vdd": vdd, "vtune": vtune, "code": code})["frequency"]
+        error = frequency - target
+        if abs(error) <= tolerance:
+            return {"code": code, "vtune": vtune, "frequency": frequency, "ranges": ranges}
+        side = 0 if np.sign(error) == np.sign(e0) else 1
+        bracket[side] = [vtune, error]
+        if kept == side:
+            bracket[1 - side][1] /= 2
+        kept = side
+    raise BenchError(f"vtune search at code {code:03b} did not reach {target / 1e9:.3f} GHz "
+                     f"within {tolerance / 1e6:.1f} MHz in {limit} steps")

@@ -1,0 +1,80 @@
+Design notes
+============
+
+Each entry is a failure met while building the first cut of the VCO, with its cause and the fix
+that was kept. Figures name the bench and corner that showed them.
+
+Varactor C-V reversed at both ends
+----------------------------------
+
+- Seen: ``benches/cv.sp`` on the planned varactor (gate to vss through res_high_po, source,
+  drain and n-well on vtune) gave a U-shaped C-V at every corner. Capacitance fell until vtune
+  of about 0.5 V and rose again above about 1 V, by 30 fF at tt and 60 fF at ss_cold out of a
+  span of about 170 fF. A synthesizer loop would see its gain reverse.
+- Cause: with the channel terminals on vtune the pfet accumulates at low vtune and inverts at
+  high vtune, so it is a plain MOS capacitor.
+- Fix: source and drain moved to vss and each gate biased from its own tank node. The gate
+  never falls below the source, so no channel forms and the device only moves between
+  accumulation and depletion. The C-V is monotonic at all five corners (``cv_reversal_ff`` of
+  0). This departs from the inversion-mode varactor that the specification names, and the
+  item is open in ``signoff/pending``.
+
+Varactor gate oxide above the supply
+------------------------------------
+
+- Seen: with the gate biased near 0 V and vtune at vdd, the gate-channel voltage is vdd plus
+  the gate swing, above 1.98 V at ff_cold.
+- Cause: the gate bias sits at the bottom of the range that vtune spans.
+- Fix: the gate follows the tank common mode (0.57 V at tt), so the peak is vdd minus the
+  common mode plus the swing. ``tune`` prints 1.956 V at ff_cold, which leaves 24 mV.
+
+Bank codes not settled in the tune bench
+----------------------------------------
+
+- Seen: frequency was not monotonic in the band code in ``benches/tune.sp``.
+- Cause: the switch nodes were biased through 50 kohm, about 50 ns per code change against the
+  bench's 32 ns segments.
+- Fix: 20, 10 and 5 kohm for the 1, 2 and 4 LSB units, about 5 ns, at a cost of about 4 % of
+  Rp with every unit off.
+
+Band overlap short at ss_hot
+----------------------------
+
+- Seen: 7.6 MHz of overlap at ss_hot with 32 varactor fingers a side, against the
+  specification's 10 MHz.
+- Cause: the varactor span shrinks at 125 C while the bank step does not.
+- Fix: 36 fingers a side, 14.2 MHz at ss_hot.
+
+Buffer swing at ss_cold
+-----------------------
+
+- Seen: 47 % of vdd at the next stage's input at ss_cold (``vco`` bench).
+- Cause: pfet_01v8 has an |Vth| of about 1.25 V at ss_cold, which leaves a 1.62 V inverter
+  almost no overdrive.
+- Fix: both inverters use nfet_01v8_lvt and pfet_01v8_lvt, 107 % at ss_cold.
+
+Tank held at its initial voltage
+--------------------------------
+
+- Seen: every run of the 2.45 GHz search aborted with a time step too small.
+- Cause: an ``.ic`` of 0.4 V across the tank forces that voltage across the coil in the
+  operating point, 2e9 A through 2 nH.
+- Fix: the search runs ring the tank with a 2 mA, 200 ps current pulse after the operating
+  point.
+
+Extra crossing at the end of an ISF run
+---------------------------------------
+
+- Seen: the ISF of tankp failed to match crossings against the reference at tt.
+- Cause: after 32 packets of -2 % the injected run leads by 16 ps and has one more crossing
+  than the reference before the run ends, and that crossing has no partner.
+- Fix: the last measuring window ends a quarter period after the reference's last crossing,
+  and only the crossings of the measuring windows are matched.
+
+Noise analysis without an input
+-------------------------------
+
+- Seen: every ``.noise`` of the held-bias decks aborted.
+- Cause: ngspice needs an input source with an AC value, and the supply has none.
+- Fix: a separate 1 V AC source into 1 Mohm serves as the nominal input. It does not touch the
+  circuit, so the output densities are unchanged.

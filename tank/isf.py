@@ -1,0 +1,191 @@
+import numpy as np
+
+SAMPLES = 32
+
+
+class ISFError(ValueError):
+    pass
+
+
+# CROSSING OFFSETS
+
+def _matched_delay(reference, perturbed, period):
+    """Delay of each perturbed crossing against its nearest reference crossing."""
+    index = np.clip(np.searchsorted(reference, perturbed), 1, reference.size - 1)
+    left, right = reference[index - 1], reference[index]
+    nearest = np.where(perturbed - left < right - perturbed, left, right)
+    delay = perturbed - nearest
+    if np.any(np.abs(delay) > period / 4):
+        raise ISFError("a perturbed crossing is more than a quarter period from the reference, "
+                       "so the runs cannot be matched")
+    return delay
+
+
+def _packet_phase(crossings, start, centre, period):
+    earlier = crossings[crossings < start]
+    if earlier.size == 0:
+        raise ISFError(f"no crossing before the packet at {centre:.6e} s to set its phase")
+    return (2 * np.pi * (centre - earlier[-1]) / period) % (2 * np.pi)
+
+
+def phase_shifts(reference, perturbed, centres, period, half_width=5e-12, window=4, settle=5):
+    """Phase shift in radians caused by each packet of a sequence.
+
+    The offset against the reference is averaged over the last `window`
+    crossings before the next packet (or before the end of the run), and each
+    packet is credited with the change of that offset. The window must start
+    at least `settle` crossings after the packet, so the amplitude
+    disturbance has died out.
+    """
+    reference = np.asarray(reference, dtype=float)
+    perturbed = np.asarray(perturbed, dtype=float)
+    centres = np.asarray(centres, dtype=float)
+    if centres.size == 0:
+        raise ISFError("no packets given")
+    if np.any(np.diff(centres) <= 0):
+        raise ISFError("packet times must increase")
+    if reference.size < 2 or perturbed.size < 2:
+        raise ISFError("too few crossings")
+
+    # A packet near a zero crossing can add a crossing pair, so only the
+    # windows far from the packets are matched against the reference.
+    delay = lambda indices: _matched_delay(reference, perturbed[indices], period)
+    starts = centres - half_width
+    ends = np.append(starts[1:], reference[-1] + period / 4)
+
+    first = np.nonzero(perturbed < starts[0])[0][-window:]
+    if first.size < window:
+        raise ISFError(f"fewer than {window} crossings before the first packet")
+    previous = delay(first).mean()
+
+    shifts = []
+    for centre, end in zip(centres, ends):
+        later = np.nonzero((perturbed > centre + half_width) & (perturbed < end))[0]
+        if later.size < settle + window:
+            raise ISFError(f"packet at {centre:.6e} s is followed by {later.size} crossings, "
+                           f"{settle + window} are needed")
+        current = delay(later[-window:]).mean()
+        shifts.append(-2 * np.pi * (current - previous) / period)
+        previous = current
+    return np.array(shifts)
+
+
+def measure(reference, perturbed, centres, charges, q_max, period, phase_crossings=None,
+            half_width=5e-12, window=4, settle=5):
+    """Phases and ISF values of a packet sequence.
+
+    reference and perturbed are the crossing times of the observed signal in
+    the zero-charge and the injected run. phase_crossings (default
+    perturbed) are the rising crossings that set the phase origin.
+
+    A packet of charge q into a node at phase x shifts the oscillator phase by
+    Gamma(x) * q / q_max. Phase is 2*pi times the position of the packet centre
+    in its cycle, counted from the rising crossing of the observed signal, and a
+    positive shift is an advance (earlier crossings).
+
+    q_max is the charge that swings the injection node over its own peak,
+    C_node * V_node_peak. For a balanced differential tank this equals
+    C_diff * V_diff_peak (C_node = 2 C_diff, V_node = V_diff / 2), so every node
+    of the oscillator is normalised by the same q_max. The ISF of one tank node
+    then peaks near 0.5, and a source between two nodes a and b is weighted by
+    Gamma_a - Gamma_b. The phase noise depends on Gamma / q_max only, so any
+    q_max gives the same figure as long as one value is used throughout.
+    """
+    centres = np.asarray(centres, dtype=float)
+    charges = np.broadcast_to(np.asarray(charges, dtype=float), centres.shape)
+    if np.any(charges == 0):
+        raise ISFError("a packet has zero charge")
+    if phase_crossings is None:
+        phase_crossings = perturbed
+    phase_crossings = np.asarray(phase_crossings, dtype=float)
+
+    shifts = phase_shifts(reference, perturbed, centres, period, half_width, window, settle)
+    phases = np.array([_packet_phase(phase_crossings, centre - half_width, centre, period)
+                       for centre in centres])
+    return phases, shifts * q_max / charges
+
+
+# UNIFORM SAMPLES
+
+def uniform(phases, gamma, count=SAMPLES):
+    """ISF resampled at count uniform phases 2*pi*j/count.
+
+    Packets land slightly off their nominal phases because earlier packets
+    have moved the oscillator. The samples are therefore fitted by a Fourier
+    series of count/2 - 1 harmonics in the least-squares sense.
+    """
+    phases = np.asarray(phases, dtype=float)
+    gamma = np.asarray(gamma, dtype=float)
+    if phases.size != count or gamma.size != count:
+        raise ISFError(f"{count} samples are needed, got {phases.size}")
+    harmonics = np.arange(1, count // 2)
+
+    def basis(x):
+        x = np.asarray(x)[:, None]
+        return np.hstack([np.ones((x.shape[0], 1)), np.cos(harmonics * x), np.sin(harmonics * x)])
+
+    coefficients, *_ = np.linalg.lstsq(basis(phases), gamma, rcond=None)
+    grid = 2 * np.pi * np.arange(count) / count
+    return basis(grid) @ coefficients
+
+
+def combine_signs(positive, negative):
+    """Average of the ISFs from +q and -q packets, which cancels even-order terms."""
+    return 0.5 * (np.asarray(positive, dtype=float) + np.asarray(negative, dtype=float))
+
+
+def check_agreement(first, second, tolerance=0.05, what="packet sizes"):
+    """Raise unless two uniform ISFs differ by at most tolerance in rms terms."""
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if first.shape != second.shape:
+        raise ISFError(f"ISFs of {what} have different lengths")
+    scale = gamma_rms(0.5 * (first + second))
+    difference = np.sqrt(np.mean((first - second) ** 2))
+    if not np.isfinite(difference) or not difference <= tolerance * scale:
+        raise ISFError(f"ISFs of {what} differ by {difference / scale:.1%} rms, "
+                       f"more than {tolerance:.0%}")
+    return difference / scale
+
+
+# PARSEVAL
+
+def _samples(gamma):
+    gamma = np.asarray(gamma, dtype=float)
+    if gamma.ndim != 1 or gamma.size < 4:
+        raise ISFError("an ISF needs at least four uniform samples")
+    if not np.all(np.isfinite(gamma)):
+        raise ISFError("ISF contains non-finite values")
+    return gamma
+
+
+def fourier(gamma):
+    """c0 and (c_n, theta_n) of Gamma(x) = c0/2 + sum c_n cos(n x + theta_n)."""
+    gamma = _samples(gamma)
+    spectrum = np.fft.rfft(gamma) / gamma.size
+    c0 = 2 * spectrum[0].real
+    amplitude = 2 * np.abs(spectrum[1:])
+    if gamma.size % 2 == 0:
+        amplitude[-1] /= 2                          # Nyquist term is not doubled
+    return c0, amplitude, np.angle(spectrum[1:])
+
+
+def gamma_rms(gamma):
+    """Gamma_rms from c0^2/4 + sum c_n^2/2, which equals the mean of Gamma^2."""
+    c0, amplitude, _ = fourier(gamma)
+    power = c0 ** 2 / 4 + np.sum(amplitude ** 2) / 2
+    if np.asarray(gamma).size % 2 == 0:
+        power += amplitude[-1] ** 2 / 2             # sampled cos(pi j) squared is 1
+    return float(np.sqrt(power))
+
+
+def dc_coefficient(gamma):
+    return float(fourier(gamma)[0])
+
+
+def half_period_shift(gamma):
+    """ISF of the opposite tank node, Gamma_tankn(x) = Gamma_tankp(x - pi)."""
+    gamma = _samples(gamma)
+    if gamma.size % 2:
+        raise ISFError("a half-period shift needs an even number of samples")
+    return np.roll(gamma, gamma.size // 2)

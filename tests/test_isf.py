@@ -1,0 +1,136 @@
+import numpy as np
+import pytest
+
+from tank import isf
+from tank.isf import ISFError
+
+GRID = 2 * np.pi * np.arange(32) / 32
+PERIOD = 1 / 2.45e9
+Q_MAX = 1.6e-12
+
+
+def triangle(samples):
+    fraction = np.arange(samples) / samples
+    return np.clip(1 - np.abs(fraction - 0.1) / 0.1, 0, None)
+
+
+# PARSEVAL
+
+def test_minus_sine_rms():
+    gamma = -np.sin(GRID)
+    assert isf.gamma_rms(gamma) == pytest.approx(0.7071, abs=1e-4)
+    assert isf.dc_coefficient(gamma) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_triangle_rms():
+    assert isf.gamma_rms(triangle(32)) == pytest.approx(0.2582, abs=5e-4)
+    assert isf.gamma_rms(triangle(3200)) == pytest.approx(0.2582, abs=1e-4)
+    assert isf.dc_coefficient(triangle(3200)) == pytest.approx(0.2, abs=1e-4)
+
+
+def test_fourier_coefficients():
+    gamma = 0.2 + 0.5 * np.cos(GRID + 0.3) + 0.1 * np.cos(3 * GRID - 1.0)
+    c0, amplitude, theta = isf.fourier(gamma)
+    assert c0 == pytest.approx(0.4)
+    assert amplitude[:3] == pytest.approx([0.5, 0.0, 0.1], abs=1e-12)
+    assert theta[[0, 2]] == pytest.approx([0.3, -1.0])
+
+
+def test_parseval_equals_mean_square():
+    rng = np.random.default_rng(7)
+    for samples in (32, 33):
+        gamma = rng.normal(0.1, 0.5, samples)
+        assert isf.gamma_rms(gamma) == pytest.approx(np.sqrt(np.mean(gamma ** 2)), rel=1e-12)
+
+
+def test_half_period_shift():
+    tankp = -0.5 * np.sin(GRID) + 0.1 * np.cos(2 * GRID)
+    tankn = isf.half_period_shift(tankp)
+    assert tankn == pytest.approx(0.5 * np.sin(GRID) + 0.1 * np.cos(2 * GRID), abs=1e-12)
+    assert tankn[16] == tankp[0]
+
+
+def test_bad_samples_fail():
+    with pytest.raises(ISFError):
+        isf.gamma_rms([0.1, np.nan, 0.2, 0.3])
+    with pytest.raises(ISFError):
+        isf.half_period_shift(np.zeros(31))
+
+
+# RESAMPLING AND CHECKS
+
+def test_uniform_resampling():
+    rng = np.random.default_rng(3)
+    phases = GRID + rng.uniform(-0.05, 0.05, 32)
+    truth = lambda x: np.cos(x) + 0.2 * np.sin(3 * x)
+    assert isf.uniform(phases, truth(phases)) == pytest.approx(truth(GRID), abs=1e-9)
+
+
+def test_sign_combination():
+    error = 0.05 * np.ones(32)
+    gamma = np.cos(GRID)
+    assert isf.combine_signs(gamma + error, gamma - error) == pytest.approx(gamma)
+
+
+def test_agreement_check():
+    gamma = np.cos(GRID)
+    isf.check_agreement(gamma, 1.02 * gamma)
+    with pytest.raises(ISFError, match="differ"):
+        isf.check_agreement(gamma, 1.12 * gamma)
+    with pytest.raises(ISFError, match="differ"):
+        isf.check_agreement(gamma, gamma + 0.08)
+
+
+# PHASE SHIFTS FROM CROSSINGS
+
+def synthetic_runs(truth, charge, spacing=10, count=32, lead=5):
+    """Crossings of an ideal oscillator whose phase steps by truth(x) q / q_max at each packet."""
+    cycles = lead + spacing * count + spacing
+    reference = np.arange(cycles) * PERIOD
+    centres = (lead + np.arange(count) * spacing + np.arange(count) / count + 0.01) * PERIOD
+    perturbed = reference.copy()
+    for centre in centres:
+        earlier = perturbed[perturbed < centre - 5e-12][-1]
+        phase = 2 * np.pi * (centre - earlier) / PERIOD
+        shift = truth(phase) * charge / Q_MAX
+        perturbed[reference > centre] -= shift / (2 * np.pi) * PERIOD
+    return reference, perturbed, centres
+
+
+def test_measured_isf_known_answer():
+    truth = lambda x: np.cos(x) + 0.3
+    reference, perturbed, centres = synthetic_runs(truth, 0.02 * Q_MAX)
+    phases, gamma = isf.measure(reference, perturbed, centres, 0.02 * Q_MAX, Q_MAX, PERIOD)
+    assert gamma == pytest.approx(truth(phases), abs=1e-9)
+
+    uniform = isf.uniform(phases, gamma)
+    assert isf.gamma_rms(uniform) == pytest.approx(np.sqrt(0.5 + 0.09), rel=1e-6)
+    assert isf.dc_coefficient(uniform) == pytest.approx(0.6, abs=1e-6)
+
+
+def test_reversed_injection_flips_sign():
+    truth = lambda x: np.cos(x)
+    reference, perturbed, centres = synthetic_runs(truth, -0.005 * Q_MAX)
+    phases, gamma = isf.measure(reference, perturbed, centres, 0.005 * Q_MAX, Q_MAX, PERIOD)
+    assert gamma == pytest.approx(-truth(phases), abs=1e-9)
+    assert gamma[0] == pytest.approx(-1.0, abs=0.01)
+
+
+def test_delay_is_a_negative_shift():
+    reference = np.arange(40) * PERIOD
+    perturbed = reference + np.where(reference > 20.5 * PERIOD, 1e-13, 0.0)
+    shifts = isf.phase_shifts(reference, perturbed, [20.5 * PERIOD], PERIOD)
+    assert shifts[0] == pytest.approx(-2 * np.pi * 1e-13 / PERIOD)
+
+
+def test_short_tail_fails():
+    reference, perturbed, centres = synthetic_runs(np.cos, 0.005 * Q_MAX)
+    keep = reference < centres[-1] + 6 * PERIOD
+    with pytest.raises(ISFError, match="followed by"):
+        isf.measure(reference[keep], perturbed[keep], centres, 0.005 * Q_MAX, Q_MAX, PERIOD)
+
+
+def test_unmatched_runs_fail():
+    reference = np.arange(60) * PERIOD
+    with pytest.raises(ISFError, match="quarter period"):
+        isf.phase_shifts(reference, reference + 0.4 * PERIOD, [20.5 * PERIOD], PERIOD)
