@@ -1,7 +1,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test pytest signoff vco clean
+.PHONY: all test pytest signoff vco plots clean
 
 all: vco
 
@@ -21,6 +21,9 @@ signoff:
 	exit $$status
 
 test: pytest signoff
+
+plots:
+	python3 doc/plots.py
 
 clean:
 	rm -rf build

@@ -10,7 +10,6 @@ from benches import vcorun
 from tank import inject, isf, noise, waveform
 
 OFFSET = 1e6
-SETTLE = 40e-9
 TANKP, TANKN = "xvco.tankp", "xvco.tankn"
 NTAIL = "xvco.xcore.ntail"
 GATES = ("xvco.xcore.xvaractor.gp", "xvco.xcore.xvaractor.gn")
@@ -28,14 +27,15 @@ def coil():
 
 
 # SETTLED CYCLE
-# One run at the ISF step gives the phase origin, the period, q_max and the node voltages
-# at the 32 phases that the .noise runs are biased at.
+# One run gives the phase origin, the period, q_max and the node voltages at the 32 phases
+# that the .noise runs are biased at. It runs at the search step, because each packet's phase
+# is taken again from its own run.
 
 def settled_cycle(oscillator, setting):
     save = [f"v({TANKP})", f"v({TANKN})", f"v({NTAIL})"]
-    deck = inject.build_deck(oscillator.header, oscillator.circuit, SETTLE, oscillator.max_step, save,
+    deck = inject.build_deck(oscillator.header, oscillator.circuit, vcorun.SETTLE, 5e-12, save,
                              title="isf settling", initial="op")
-    waves = vcorun.run("isf/settle", deck, SETTLE)
+    waves = vcorun.run("isf/settle", deck, vcorun.SETTLE)
     time = waves["time"]
     differential = waves[save[0]] - waves[save[1]]
     edges = waveform.last_cycles(time, differential, 10)
@@ -57,13 +57,13 @@ def node_noise(setting, bias, frequencies):
     nodes = (TANKP, TANKN, NTAIL)
     outputs = {"p": "v(sp)", "n": "v(sn)", "t": "v(st)",
                "pn": "v(sp,sn)", "pt": "v(sp,st)", "nt": "v(sn,st)"}
-    holding = ["vnoisein noisein 0 dc 0 ac 1", "rnoisein noisein 0 1meg"]
+    holding = []
     for name, node in zip(names, nodes):
         holding.append(f"vhold{name} {node} 0 dc {bias[node][0]:.6f}")
         holding.append(f"hsense{name} s{name} 0 vhold{name} 1")
     vco = "\n".join(line for line in vcorun.vco_subcircuit().splitlines()
                     if not line.lower().startswith("xcoil"))
-    control = ["set num_threads=1", "option numdgt=12"]
+    control = []
     for phase in range(isf.SAMPLES):
         for name, node in zip(names, nodes):
             control.append(f"alter vhold{name} dc = {bias[node][phase]:.6f}")
@@ -72,23 +72,8 @@ def node_noise(setting, bias, frequencies):
             control.append("setplot noise1")
             control.append(f"wrdata noise_{phase}_{key}.txt onoise_spectrum")
             control.append("destroy all")
-    deck = "\n".join([
-        "* Pith-Tank held-bias noise",
-        vcorun.header(),
-        vco,
-        vcorun.fixture(**setting),
-        "\n".join(holding),
-        ".control",
-        "\n".join(control),
-        ".endc",
-        ".end",
-        "",
-    ])
-    folder = vcorun.corner()["dir"] / "isf" / "noise"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(vcorun.SPICEINIT)
-    (folder / "deck.cir").write_text(deck)
-    inject.run_ngspice(folder, "deck.cir")
+    circuit = "\n".join([vco, vcorun.fixture(**setting), *holding])
+    folder = noise_deck("noise", "held-bias noise", circuit, control)
 
     spectra = {key: np.zeros((isf.SAMPLES, len(frequencies))) for key in outputs}
     for phase in range(isf.SAMPLES):
@@ -115,6 +100,20 @@ def weighted_density(spectra, gammas, column):
     return np.maximum(total, 0.0)
 
 
+def noise_deck(name, title, circuit, control):
+    """Run a deck of .noise analyses in its own folder and return that folder."""
+    deck = "\n".join([f"* Pith-Tank {title}", vcorun.header(), circuit,
+                      "vnoisein noisein 0 dc 0 ac 1", "rnoisein noisein 0 1meg",
+                      ".control", "set num_threads=1", "option numdgt=12", *control,
+                      ".endc", ".end", ""])
+    folder = vcorun.corner()["dir"] / "isf" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(vcorun.SPICEINIT)
+    (folder / "deck.cir").write_text(deck)
+    inject.run_ngspice(folder, "deck.cir")
+    return folder
+
+
 # VARACTOR GATES
 # Slow noise at the varactor gates moves the frequency directly. Its sensitivity is taken from
 # a small common current into both gates, and the gate noise voltage from .noise at the bias point.
@@ -133,27 +132,11 @@ def gate_sensitivity(setting):
 
 
 def gate_noise(setting):
-    deck = "\n".join([
-        "* Pith-Tank varactor gate noise",
-        vcorun.header(),
-        vcorun.circuit(setting),
-        "vnoisein noisein 0 dc 0 ac 1",
-        "rnoisein noisein 0 1meg",
-        ".control",
-        "set num_threads=1",
-        "option numdgt=12",
+    folder = noise_deck("gate_noise", "varactor gate noise", vcorun.circuit(setting), [
         f"noise v({GATES[0]}) vnoisein lin 1 {OFFSET:.6e} {OFFSET:.6e}",
         "setplot noise1",
         "wrdata gate_noise.txt onoise_spectrum",
-        ".endc",
-        ".end",
-        "",
     ])
-    folder = vcorun.corner()["dir"] / "isf" / "gate_noise"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(vcorun.SPICEINIT)
-    (folder / "deck.cir").write_text(deck)
-    inject.run_ngspice(folder, "deck.cir")
     path = folder / "gate_noise.txt"
     if not path.exists():
         raise vcorun.BenchError(".noise wrote no gate_noise.txt")
@@ -174,7 +157,8 @@ def main():
     inductance, resistance = coil()
     q_max = amplitude / ((2 * np.pi / period) ** 2 * inductance)
     tank = inject.sequential_isf(oscillator, TANKP, q_max, first, period, sizes=(0.005, 0.02), name="tankp")
-    tail = inject.sequential_isf(oscillator, NTAIL, q_max, first, period, sizes=(0.02,), name="ntail")
+    tail = inject.sequential_isf(oscillator, NTAIL, q_max, first, period, sizes=(0.02,), name="ntail",
+                                 reference=tank.reference)
     gammas = {"p": tank.gamma, "n": isf.half_period_shift(tank.gamma), "t": tail.gamma}
 
     # DEVICE NOISE
@@ -199,6 +183,10 @@ def main():
     total_eq21 = noise.total([white_eq21_dbc, *slow, gate_dbc])
     slow_power = sum(10 ** (value / 10) for value in slow)
     corner_hz = OFFSET * slow_power / 10 ** (white_dbc / 10)
+
+    phases = 2 * np.pi * np.arange(isf.SAMPLES) / isf.SAMPLES
+    np.savetxt(where["dir"] / "isf_gamma.txt", np.column_stack([phases, tank.gamma, tail.gamma]),
+               header="phase_rad gamma_tankp gamma_ntail")
 
     print(f"amplitude_v = {amplitude:.4f}")
     print(f"gamma_rms = {tank.gamma_rms:.4f}")

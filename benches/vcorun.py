@@ -11,7 +11,10 @@ ROOT = Path(__file__).resolve().parent.parent
 CODES = range(8)
 TARGET_HZ = 2.45e9
 TANK = ("v(xvco.tankp)", "v(xvco.tankn)")
-KICK = "ikick xvco.tankn xvco.tankp pulse(0 2m 0.1n 50p 50p 200p 1)"
+KICK = "ikick xvco.tankn xvco.tankp pulse(0 2m 5n 50p 50p 200p 1)"
+# The tail gate filter takes about 30 us to forget the operating point, where the tank is still,
+# so every run starts with en rising and lets the fast start settle the gate.
+SETTLE = 180e-9
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -45,7 +48,7 @@ def vco_subcircuit():
 
 
 def fixture(vdd, vtune, code, supply=None):
-    """Sources, loads and the VCO, as benches/vco.sp has them, with en high from the start."""
+    """Sources, loads and the VCO, as benches/vco.sp has them."""
     supply = vdd if supply is None else supply
     bits = [(code >> bit) & 1 for bit in (2, 1, 0)]
     return f"""
@@ -55,7 +58,7 @@ cdec vdd 0 200p
 vref refsup 0 {supply}
 iref refsup iref {{iref}}
 rref refsup iref 1meg
-ven enr 0 {supply}
+ven enr 0 pulse(0 {supply} 1n 100p 100p 1 2)
 ren enr en 1k
 vtun tunr 0 {vtune}
 rtun tunr vtune 1k
@@ -98,7 +101,7 @@ def run(name, deck, stop):
 
 # SETTLED OSCILLATION
 
-def oscillation(name, setting, settle=60e-9, window=10e-9, step=5e-12, extra="", probes=()):
+def oscillation(name, setting, settle=SETTLE, window=10e-9, step=5e-12, extra="", probes=()):
     """Frequency, differential amplitude and probe means after a kick that rings the tank up at once."""
     stop = settle + window
     deck = inject.build_deck(header(), circuit(setting, KICK + "\n" + extra), stop, step, [*TANK, *probes],
@@ -124,21 +127,41 @@ def oscillation(name, setting, settle=60e-9, window=10e-9, step=5e-12, extra="",
 def find_setting(target=TARGET_HZ, vdd=None, tolerance=1e6, limit=8):
     """Band code and vtune that give the target frequency at this corner.
 
-    Frequency falls with code. The code whose range holds the target nearest its middle (on a
-    log scale) is taken, and vtune is found inside that range.
+    Frequency falls with code. The search walks from code 011 towards the target until a code's
+    tuning range holds it, and takes the neighbour instead where that holds the target nearer
+    its middle (on a log scale). vtune is then found inside that range.
     """
     vdd = corner()["vdd"] if vdd is None else vdd
     ranges = {}
-    for code in CODES:
-        low = oscillation(f"search_c{code}_hi", {"vdd": vdd, "vtune": vdd, "code": code})["frequency"]
-        high = oscillation(f"search_c{code}_lo", {"vdd": vdd, "vtune": 0.0, "code": code})["frequency"]
-        ranges[code] = (min(low, high), max(low, high), high >= low)
-    inside = [code for code, (low, high, _) in ranges.items() if low <= target <= high]
-    if not inside:
-        spans = ", ".join(f"{code:03b}: {low / 1e9:.4f} to {high / 1e9:.4f} GHz"
-                          for code, (low, high, _) in ranges.items())
-        raise BenchError(f"no band code reaches {target / 1e9:.3f} GHz ({spans})")
-    code = min(inside, key=lambda c: abs(np.log(target / np.sqrt(ranges[c][0] * ranges[c][1]))))
+
+    def measure(code):
+        if code not in ranges:
+            ends = [oscillation(f"search_c{code}_{label}", {"vdd": vdd, "vtune": vtune, "code": code})["frequency"]
+                    for label, vtune in (("lo", 0.0), ("hi", vdd))]
+            ranges[code] = (min(ends), max(ends), ends[0] >= ends[1])
+        return ranges[code]
+
+    code = 3
+    while True:
+        low, high, _ = measure(code)
+        if low <= target <= high:
+            break
+        step = 1 if target < low else -1
+        if code + step not in CODES:
+            spans = ", ".join(f"{c:03b}: {ranges[c][0] / 1e9:.4f} to {ranges[c][1] / 1e9:.4f} GHz"
+                              for c in sorted(ranges))
+            raise BenchError(f"no band code reaches {target / 1e9:.3f} GHz ({spans})")
+        if code + step in ranges:
+            raise BenchError(f"the target {target / 1e9:.3f} GHz falls in the gap between codes "
+                             f"{code:03b} and {code + step:03b}")
+        code += step
+
+    centre = lambda c: abs(np.log(target / np.sqrt(ranges[c][0] * ranges[c][1])))
+    neighbour = code + (1 if target < np.sqrt(low * high) else -1)
+    if neighbour in CODES:
+        low_n, high_n, _ = measure(neighbour)
+        if low_n <= target <= high_n and centre(neighbour) < centre(code):
+            code = neighbour
     low, high, falling = ranges[code]
 
     # Illinois steps inside the bracket, because the C-V bends sharply near its ends

@@ -78,3 +78,50 @@ Noise analysis without an input
 - Cause: ngspice needs an input source with an AC value, and the supply has none.
 - Fix: a separate 1 V AC source into 1 Mohm serves as the nominal input. It does not touch the
   circuit, so the output densities are unchanged.
+
+ISF packet sizes disagreed at the hot and fast corners
+------------------------------------------------------
+
+- Seen: ``isf`` failed at ss_hot and ff_cold because the 0.5 % and 2 % ISFs differed by 16.6 %
+  and 10.7 % rms.
+- Cause: the large dc term of the tank ISF (c0 of -0.7 to -1.0) moves each packet of a
+  sequence by up to a slot against its nominal phase. The resampling fit of 15 harmonics to 32
+  bunched phases interpolated and rang.
+- Fix: the fit keeps 8 harmonics. The same runs then agree within 0.1 % at ss_hot, ff_cold and
+  tt.
+
+Tail gate not settled in runs that start from the operating point
+-----------------------------------------------------------------
+
+- Seen: in a run with en high from the start, the tail gate sat 9 mV off pbias at ss_cold, so
+  the tail current was about 10 % high and the frequency 47 MHz low. Pushing read 47.7 MHz/V.
+- Cause: at the operating point the tank is still and ntail sits about 0.3 V higher than while
+  oscillating. The step couples through the tail's gate-drain capacitance into the 1 Mohm and
+  30 pF filter, which takes about 30 us to recover.
+- Fix: the command benches (push, isf and their 2.45 GHz search) raise en at 1 ns and settle for
+  180 ns, so the fast start holds the gate on pbias as it does in use. The gate then sits within
+  1 mV of pbias.
+
+Supply pushing above the specification at ss_cold
+-------------------------------------------------
+
+- Seen: ``push`` reads about 44 MHz/V at ss_cold against the specification's 30 MHz/V.
+- Cause: the tail current rises by about 27 %/V of supply, through the channel-length
+  modulation of the nfet mirror (its drain is pbias, only 0.29 V at ss_cold) and of the tail.
+  The frequency falls by 1.9 MHz for each percent of tail current at ss_cold, three quarters of
+  it from the pairs' own capacitance (a run with the varactor replaced by a MIM capacitor) and a
+  quarter from the varactor.
+- Attempts, each a ``push`` run at ss_cold:
+  
+  - varactor gates biased from the tank common mode, the first cut: 47.7 MHz/V with the
+    operating-point start, about 45 MHz/V with the enable start;
+  - varactor gates biased from the iref diode, which does not move with the supply:
+    44.4 MHz/V. It was reverted, because the gates then charge from iref after enable and leave
+    the tail gate 4.6 mV off at ss_cold (``startup`` t90 unsettled), and the oxide peak rose to
+    2.02 V at ff_cold (``tune``);
+  - buffer coupling capacitor cut from 128 fF to 50 fF: 44.3 MHz/V, no change;
+  - mirror devices at L = 2 um: the oscillator did not start, because the boost leg's gate then
+    takes its charge from iref.
+
+- Status: open in ``signoff/pending``. A replica bias that gives the pfet diode the tail's
+  source-drain voltage would remove both modulation terms and is the next step.

@@ -263,6 +263,7 @@ class ISFResult:
     by_size: dict                                   # packet size to uniform ISF
     raw: dict = field(repr=False)                   # (size, sign) to (phases, gamma)
     period: float = 0.0
+    reference: dict = field(default=None, repr=False)  # waveforms of the zero-charge run
 
     @property
     def gamma_rms(self):
@@ -282,27 +283,37 @@ def find_cycle(oscillator, stop, cycles=10, name="cycle"):
     return edges[-1], (edges[-1] - edges[0]) / cycles, amplitude
 
 
-def _packet_runs(oscillator, node, centres, charges, stop, name, return_node, reference_sources):
-    """Reference and injected runs, one per charge set, run in parallel where allowed."""
+def _packet_runs(oscillator, node, centres, charges, stop, name, return_node, reference_sources,
+                 reference=None):
+    """Reference and injected runs, one per charge set, run in parallel where allowed.
+
+    A reference run of an earlier call can be passed in. Its zero-charge
+    packets carry no current at any node, so it serves every node injected at
+    the same times.
+    """
     source = lambda values: packet_source("ipacket", node, centres, values, return_node=return_node)
-    jobs = [(oscillator.deck(stop, source(0.0) if reference_sources else "", "isf reference"),
-             oscillator.folder / name / "reference", stop)]
+    jobs = []
+    if reference is None:
+        jobs.append((oscillator.deck(stop, source(0.0) if reference_sources else "", "isf reference"),
+                     oscillator.folder / name / "reference", stop))
     for index, values in enumerate(charges):
         jobs.append((oscillator.deck(stop, source(values), "isf injection"),
                      oscillator.folder / name / f"run{index}", stop))
     results = run_many(jobs, oscillator.workers)
+    if reference is not None:
+        results.insert(0, reference)
 
     reference = results[0]["time"]
     charge = []
     for waves, values in zip(results[1:], charges):
         check_breakpoints(reference, waves["time"], centres, oscillator.max_step)
         charge.append(delivered_charge(waves["time"], centres, values))
-    return [oscillator.crossings(waves) for waves in results], charge
+    return [oscillator.crossings(waves) for waves in results], charge, results[0]
 
 
 def sequential_isf(oscillator, node, q_max, first_crossing, period, sizes=(0.005, 0.02),
                    count=isf.SAMPLES, spacing=10, lead=3, return_node="0", name="sequential",
-                   reference_sources=True, tolerance=0.05):
+                   reference_sources=True, tolerance=0.05, reference=None):
     """ISF of one node from a run per packet size and sign, count packets each.
 
     Packet k is centred at phase k/count of the cycle that starts lead + k *
@@ -316,15 +327,15 @@ def sequential_isf(oscillator, node, q_max, first_crossing, period, sizes=(0.005
     stop = centres[-1] + spacing * period
 
     charges = [sign * size * q_max for size in sizes for sign in (1.0, -1.0)]
-    (reference, *runs), delivered = _packet_runs(oscillator, node, centres, charges, stop, name,
-                                                 return_node, reference_sources)
+    (crossings, *runs), delivered, reference = _packet_runs(
+        oscillator, node, centres, charges, stop, name, return_node, reference_sources, reference)
 
     raw, by_size = {}, {}
     for index, size in enumerate(sizes):
         signed = []
         for offset, sign in enumerate((1.0, -1.0)):
             run = 2 * index + offset
-            phases, gamma = isf.measure(reference, runs[run], centres, delivered[run], q_max, period)
+            phases, gamma = isf.measure(crossings, runs[run], centres, delivered[run], q_max, period)
             raw[size, sign] = phases, gamma
             signed.append(isf.uniform(phases, gamma, count))
         by_size[size] = isf.combine_signs(*signed)
@@ -332,7 +343,7 @@ def sequential_isf(oscillator, node, q_max, first_crossing, period, sizes=(0.005
     for size in sizes[1:]:
         isf.check_agreement(by_size[sizes[0]], by_size[size], tolerance)
     gamma = np.mean([by_size[size] for size in sizes], axis=0)
-    return ISFResult(gamma, by_size, raw, period)
+    return ISFResult(gamma, by_size, raw, period, reference)
 
 
 def single_packet_isf(oscillator, node, q_max, first_crossing, period, slots, size=0.005,
@@ -342,7 +353,7 @@ def single_packet_isf(oscillator, node, q_max, first_crossing, period, slots, si
     for slot in slots:
         centre = first_crossing + (lead + slot / count) * period
         stop = centre + spacing * period
-        (reference, *runs), delivered = _packet_runs(oscillator, node, [centre],
+        (reference, *runs), delivered, _ = _packet_runs(oscillator, node, [centre],
                                                      [size * q_max, -size * q_max], stop,
                                                      f"{name}/slot{slot}", return_node, True)
         signed = [isf.measure(reference, run, [centre], charge, q_max, period)

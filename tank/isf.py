@@ -112,13 +112,15 @@ def uniform(phases, gamma, count=SAMPLES):
 
     Packets land slightly off their nominal phases because earlier packets
     have moved the oscillator. The samples are therefore fitted by a Fourier
-    series of count/2 - 1 harmonics in the least-squares sense.
+    series of count/4 harmonics in the least-squares sense. A fit of nearly
+    count/2 harmonics interpolates, and rings wherever a drift of a slot or
+    more bunches the phases.
     """
     phases = np.asarray(phases, dtype=float)
     gamma = np.asarray(gamma, dtype=float)
     if phases.size != count or gamma.size != count:
         raise ISFError(f"{count} samples are needed, got {phases.size}")
-    harmonics = np.arange(1, count // 2)
+    harmonics = np.arange(1, count // 4 + 1)
 
     def basis(x):
         x = np.asarray(x)[:, None]

@@ -1,0 +1,53 @@
+"""Plots for the datasheet from the run folders of a signoff run (make plots)."""
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+RUNS = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/vco/spec")
+OUT = Path(__file__).resolve().parent
+LINE = re.compile(r"^tune: code (\d) vtune (\S+) freq (\S+) GHz amp (\S+) V")
+
+
+def bands(corners=("tt", "ss_hot", "ff_cold")):
+    figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=110)
+    for offset, corner in zip((-0.2, 0.0, 0.2), corners):
+        log = (RUNS / "tune" / corner / "run.log").read_text()
+        ranges = {}
+        for code, vtune, frequency, _ in LINE.findall(log):
+            ranges.setdefault(int(code), []).append(float(frequency))
+        if len(ranges) != 8 or any(len(values) != 2 for values in ranges.values()):
+            raise SystemExit(f"tune log of {corner} does not hold both ends of all eight codes")
+        for code, values in ranges.items():
+            axis.plot([code + offset] * 2, values, lw=4, color=f"C{corners.index(corner)}",
+                      label=corner if code == 0 else None)
+    axis.axhspan(2.3, 2.6, color="0.9", zorder=0)
+    axis.set_xlabel("band code")
+    axis.set_ylabel("frequency (GHz), vtune 0 to vdd")
+    axis.legend(frameon=False, fontsize=8)
+    figure.tight_layout()
+    figure.savefig(OUT / "bands.png")
+
+
+def isf_plot(corner="tt"):
+    data = np.loadtxt(RUNS / "isf" / corner / "isf_gamma.txt")
+    figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=110)
+    axis.plot(data[:, 0], data[:, 1], "o-", ms=3, label="tankp")
+    axis.plot(data[:, 0], data[:, 2], "s-", ms=3, label="ntail")
+    axis.axhline(0, color="0.6", lw=0.8)
+    axis.set_xlabel("phase (rad) from the rising differential crossing")
+    axis.set_ylabel("ISF")
+    axis.legend(frameon=False, fontsize=8)
+    figure.tight_layout()
+    figure.savefig(OUT / "isf.png")
+
+
+if __name__ == "__main__":
+    bands()
+    isf_plot()
