@@ -1,12 +1,15 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all test pytest signoff vco plots clean
+.PHONY: all deps test pytest signoff vco plots clean
 
 all: vco
 
+deps:
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 # main job: the VCO at the typical corner
-vco:
+vco: deps
 	signoff sim signoff/vco.toml vco isf --corner tt --samples 0 --out build/vco
 
 pytest:
@@ -20,7 +23,7 @@ signoff:
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-test: pytest signoff
+test: deps pytest signoff
 
 plots:
 	python3 doc/plots.py

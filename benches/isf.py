@@ -1,6 +1,5 @@
 """Phase noise at 1 MHz from 2.45 GHz by the measured ISF and cyclostationary .noise (an estimate)."""
 
-import os
 import re
 import sys
 
@@ -163,7 +162,7 @@ def main():
 
     # DEVICE NOISE
     spectra = node_noise(setting, bias, [OFFSET, 1 / period])
-    temperature = 273.15 + float(os.environ.get("SIGNOFF_TEMP", "27"))
+    temperature = 273.15 + where["temp"]
     coil_density = noise.thermal_current_density(resistance, temperature)
     white = weighted_density(spectra, gammas, 1) + coil_density * (gammas["p"] - gammas["n"]) ** 2
     white_dbc = noise.cyclostationary_phase_noise(white, q_max, OFFSET)

@@ -13,7 +13,8 @@ TARGET_HZ = 2.45e9
 TANK = ("v(xvco.tankp)", "v(xvco.tankn)")
 KICK = "ikick xvco.tankn xvco.tankp pulse(0 2m 5n 50p 50p 200p 1)"
 # The tail gate filter takes about 30 us to forget the operating point, where the tank is still,
-# so every run starts with en rising and lets the fast start settle the gate.
+# so every transient starts with en rising and lets the fast start settle the gate. The
+# operating points of .noise and .op see en high through the source's dc value.
 SETTLE = 180e-9
 
 SPICEINIT = """set num_threads=1
@@ -33,6 +34,7 @@ def corner():
         return {
             "name": os.environ["SIGNOFF_CORNER"],
             "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
             "header": Path(os.environ["SIGNOFF_HEADER"]),
             "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
             "dir": Path(os.environ["SIGNOFF_DIR"]),
@@ -47,27 +49,26 @@ def vco_subcircuit():
     return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
 
 
-def fixture(vdd, vtune, code, supply=None):
+def fixture(vdd, vtune, code):
     """Sources, loads and the VCO, as benches/vco.sp has them."""
-    supply = vdd if supply is None else supply
     bits = [(code >> bit) & 1 for bit in (2, 1, 0)]
     return f"""
-vsup sup 0 {supply}
+vsup sup 0 {vdd}
 rsup sup vdd 0.5
 cdec vdd 0 200p
-vref refsup 0 {supply}
+vref refsup 0 {vdd}
 iref refsup iref {{iref}}
 rref refsup iref 1meg
-ven enr 0 pulse(0 {supply} 1n 100p 100p 1 2)
+ven enr 0 dc {vdd} pulse(0 {vdd} 1n 100p 100p 1 2)
 ren enr en 1k
 vtun tunr 0 {vtune}
 rtun tunr vtune 1k
 ctun vtune 0 50p
-vb2 b2r 0 {bits[0] * supply}
+vb2 b2r 0 {bits[0] * vdd}
 rb2 b2r b2 1k
-vb1 b1r 0 {bits[1] * supply}
+vb1 b1r 0 {bits[1] * vdd}
 rb1 b1r b1 1k
-vb0 b0r 0 {bits[2] * supply}
+vb0 b0r 0 {bits[2] * vdd}
 rb0 b0r b0 1k
 
 xvco vdd 0 iref en vtune b2 b1 b0 outp outn vco
@@ -116,7 +117,7 @@ def oscillation(name, setting, settle=SETTLE, window=10e-9, step=5e-12, extra=""
         return {
             "frequency": waveform.frequency(time[late], differential, cycles=20),
             "amplitude": waveform.peak_amplitude(time[late], differential, cycles=20),
-            "probes": {name: float(waves[name.lower()][late].mean()) for name in probes},
+            "probes": {probe: float(waves[probe.lower()][late].mean()) for probe in probes},
         }
     except waveform.WaveformError as error:
         raise BenchError(f"{name}: {error}") from None

@@ -125,3 +125,13 @@ Supply pushing above the specification at ss_cold
 
 - Status: open in ``signoff/pending``. A replica bias that gives the pfet diode the tail's
   source-drain voltage would remove both modulation terms and is the next step.
+
+Noise decks with the VCO disabled
+---------------------------------
+
+- Seen: after the command benches moved to an enable sequence, ``isf`` at tt read 6 dB better
+  than before and the ntail ISF weighted almost no tail noise.
+- Cause: the en source became a pulse from 0 V, and the operating point of ``.noise`` takes a
+  pulse at its initial value, so the held-bias and gate-noise decks ran with the tail off.
+- Fix: the en source carries a dc value of vdd beside its pulse. ``.op`` and ``.noise`` see en
+  high, and the transient still starts with en low (checked on a small deck).

@@ -1,4 +1,4 @@
-"""Plots for the datasheet from the run folders of a signoff run (make plots)."""
+"""Plots for the README from the run folders of a signoff run: make plots, or plots.py TUNE_RUNS [ISF_RUNS]."""
 
 import re
 import sys
@@ -11,8 +11,9 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 RUNS = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/vco/spec")
+ISF_RUNS = Path(sys.argv[2]) if len(sys.argv) > 2 else RUNS
 OUT = Path(__file__).resolve().parent
-LINE = re.compile(r"^tune: code (\d) vtune (\S+) freq (\S+) GHz amp (\S+) V")
+LINE = re.compile(r"^tune: code (\d) vtune (\S+) freq (\S+) GHz amp (\S+) V", re.M)
 
 
 def bands(corners=("tt", "ss_hot", "ff_cold")):
@@ -36,7 +37,7 @@ def bands(corners=("tt", "ss_hot", "ff_cold")):
 
 
 def isf_plot(corner="tt"):
-    data = np.loadtxt(RUNS / "isf" / corner / "isf_gamma.txt")
+    data = np.loadtxt(ISF_RUNS / "isf" / corner / "isf_gamma.txt")
     figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=110)
     axis.plot(data[:, 0], data[:, 1], "o-", ms=3, label="tankp")
     axis.plot(data[:, 0], data[:, 2], "s-", ms=3, label="ntail")
