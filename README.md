@@ -100,7 +100,7 @@ On a fresh machine two commands do all the set-up and the work:
 | Command | What it does | Wall time |
 |---|---|---|
 | `make vco` | installs the Python packages, then runs the VCO at the typical corner and prints frequency, amplitude, current and the phase noise estimate | about 16 min (the isf bench) |
-| `.ci/run` | installs make and ngspice from Debian where missing, then `make test`: the Python packages, pytest, `signoff run` on every configuration in `signoff/`, and the pending list | about 22 min on eight cores |
+| `.ci/run` | installs make and ngspice from Debian where missing, then `make test`: the Python packages, pytest, `signoff run` on every configuration in `signoff/`, and the pending list | 20 min on eight cores, measured on a clean clone with an empty HOME |
 
 `make plots` redraws the PNG files in `doc/` from the last `signoff run` (it needs matplotlib,
 which CI does not install). The committed plots were made by
