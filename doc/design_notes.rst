@@ -135,3 +135,82 @@ Noise decks with the VCO disabled
   pulse at its initial value, so the held-bias and gate-noise decks ran with the tail off.
 - Fix: the en source carries a dc value of vdd beside its pulse. ``.op`` and ``.noise`` see en
   high, and the transient still starts with en low (checked on a small deck).
+
+Tail gate too slow to settle through its diode
+----------------------------------------------
+
+- Seen: a bypass across the 1 Mohm filter resistor alone did not meet start-up.
+- Cause: the pfet diode has only 100 uA to pull about 30 pF of tail gate down 1.2 V, about
+  300 ns, and then settles with C/gm of about 30 ns.
+- Fix: a boost leg in the bias, a nine-fold copy of the mirror and the diode that joins pbias
+  for about 110 ns after enable, so the gate slews and settles ten times faster at the same Vsg.
+
+Fast-start timer well forward biased
+------------------------------------
+
+- Seen: 11 uA into the p-well of the tail's timer nfet while its output was pulled to en.
+- Cause: the tail has no vss pin, so that nfet sits in a p-well on pbias, and the output went
+  below pbias.
+- Fix: the timer's inverter runs from vdd to pbias, so its output never falls below pbias. In
+  layout these nfets need a deep n-well.
+
+Bypass too weak at ss_cold
+--------------------------
+
+- Seen: at ss_cold the tail gate stuck 150 mV high and the tail ran at 0.2 mA, while the first
+  startup bench still printed t90 of 132 ns from the noise kick alone.
+- Cause: an nfet_01v8 bypass has little overdrive at about 0.9 V of gate drive.
+- Fix: an nfet_01v8_lvt bypass 80 um wide, and the startup bench reports t90 only when the
+  amplitude, its late drift and the tail gate have settled (999 ns otherwise).
+
+Boost gate switch at ss_cold
+----------------------------
+
+- Seen: the boost ramped slowly at ss_cold and left the gate 11 mV high.
+- Cause: an nfet_01v8 of 1 um could not pass 0.8 V.
+- Fix: an nfet_01v8_lvt switch 10 um wide.
+
+Boost ending before the bypass
+------------------------------
+
+- Seen: at ff_hot a pbias glitch at the end of the boost froze a 10 mV error into the gate.
+- Cause: the boost ended while the bypass still joined pbias to the gate.
+- Fix: matched RC timers, the boost's 1.5 times the bypass's, so the boost always ends last.
+
+Boost timer oscillated
+----------------------
+
+- Seen: the boost timer oscillated at ff_hot.
+- Cause: its threshold was taken from pbias, which the end of the boost itself moves.
+- Fix: a separate 12.5 uA replica level for the timer threshold.
+
+Half-on timer inverter
+----------------------
+
+- Seen: the bias drew 0.222 mA at ff_hot.
+- Cause: a plain inverter after the replica-level timer sat half on.
+- Fix: a pfet against a 490 kohm pull-down, 0.134 mA at ff_hot.
+
+Operating point of a long narrow nfet
+-------------------------------------
+
+- Seen: a NaN operating point at the ss corners.
+- Cause: an nfet_01v8 of w = 0.42 um and l = 20 um used as a pull-down.
+- Fix: a res_high_po in its place.
+
+Comparisons in a control block
+------------------------------
+
+- Seen: the startup bench wrote stray files and its settle test never held.
+- Cause: ngspice reads ``<`` and ``>`` in ``.control`` lines as file redirection.
+- Fix: ``lt`` and ``gt``.
+
+Packet breakpoints skipped
+--------------------------
+
+- Seen: on the LC fixture, one PWL source for all 32 packets hit only the first packet's
+  corners as time points, and one PWL per packet hit 101 of 128.
+- Cause: ngspice chains PWL breakpoints from one corner to the next, and the chain breaks on
+  rounding.
+- Fix: every packet has its own PWL, and the ISF uses the charge that each run actually
+  delivered on its own time steps, which differs from the nominal charge by up to 1.3 %.
