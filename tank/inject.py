@@ -303,10 +303,10 @@ def _packet_runs(oscillator, node, centres, charges, stop, name, return_node, re
     if reference is not None:
         results.insert(0, reference)
 
-    reference = results[0]["time"]
+    reference_time = results[0]["time"]
     charge = []
     for waves, values in zip(results[1:], charges):
-        check_breakpoints(reference, waves["time"], centres, oscillator.max_step)
+        check_breakpoints(reference_time, waves["time"], centres, oscillator.max_step)
         charge.append(delivered_charge(waves["time"], centres, values))
     return [oscillator.crossings(waves) for waves in results], charge, results[0]
 
