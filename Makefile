@@ -1,7 +1,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps test pytest signoff vco plots clean
+.PHONY: all deps test pytest signoff vco crossings plots clean
 
 all: vco
 
@@ -10,7 +10,10 @@ deps:
 
 # main job: the VCO at the typical corner
 vco: deps
-	signoff sim signoff/vco.toml vco isf --corner tt --samples 0 --out build/vco
+	@echo "vco: frequency, amplitude, swing, current and duty at code 100, vtune = vdd/2 (about 1 minute)"
+	signoff sim signoff/vco.toml vco --corner tt --samples 0 --out build/vco/vco
+	@echo "isf: band and vtune search for 2.45 GHz, ISF injection and phase noise estimate (about 10 minutes)"
+	signoff sim signoff/vco.toml isf --corner tt --samples 0 --out build/vco/isf
 
 pytest:
 	python3 -m pytest -q tests
@@ -24,6 +27,11 @@ signoff:
 	exit $$status
 
 test: deps pytest signoff
+
+# shortest benches at the crossings outside the locked corners, not run by CI
+CROSSINGS := ss_cold_lowrc,ss_hot_lowrc,ff_hot_lowv,ff_cold_highrc,ss_cold_highv
+crossings: deps
+	signoff sim signoff/extra/crossings.toml vco startup cv --corner $(CROSSINGS) --samples 0 --out build/crossings
 
 plots:
 	python3 doc/plots.py

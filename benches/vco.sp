@@ -34,9 +34,29 @@ ikick xvco.tankp xvco.tankn dc 0 trrandom(2 10p 0 1.64u 0)
 .control
 set num_threads=1
 let vsupply = @vsup[dc]
-save v(xvco.tankp) v(xvco.tankn) v(outp) i(vsup)
+save v(xvco.tankp) v(xvco.tankn) v(outp) i(vsup) v(xvco.pbias) v(xvco.xcore.xtail.gate)
+save v(xvco.xcore.xvaractor.gp) v(xvco.xcore.xvaractor.gn) v(xvco.xcore.xvaractor.vgb)
 tran 5p 260n 0 5p
 let vd = v(xvco.tankp) - v(xvco.tankn)
+
+* SETTLING
+* The filtered tail gate settles on pbias and the varactor gates on vgb, averaged over 120 whole
+* cycles. Figures read while either is further off than 1 mV or 2 mV are withheld.
+meas tran cycle_start when vd=0 rise=1 td=200n
+meas tran cycle_stop when vd=0 rise=121 td=200n
+meas tran gate avg v(xvco.xcore.xtail.gate) from=$&cycle_start to=$&cycle_stop
+meas tran pbias avg v(xvco.pbias) from=$&cycle_start to=$&cycle_stop
+meas tran vgp avg v(xvco.xcore.xvaractor.gp) from=$&cycle_start to=$&cycle_stop
+meas tran vgn avg v(xvco.xcore.xvaractor.gn) from=$&cycle_start to=$&cycle_stop
+meas tran vgb avg v(xvco.xcore.xvaractor.vgb) from=$&cycle_start to=$&cycle_stop
+let gate_error_mv = 1000 * (gate - pbias)
+let vgate_error_mv = 1000 * (vgp - vgb)
+if abs(vgn - vgb) gt abs(vgp - vgb)
+  let vgate_error_mv = 1000 * (vgn - vgb)
+end
+let settled = (abs(gate_error_mv) le 1) and (abs(vgate_error_mv) le 2)
+echo "gate_error_mv = $&gate_error_mv"
+echo "vgate_error_mv = $&vgate_error_mv"
 
 meas tran tfirst when vd=0 rise=1 td=200n
 meas tran tlast when vd=0 rise=41 td=200n
@@ -55,10 +75,14 @@ meas tran tfall when v(outp)=vhalf fall=1 td=trise
 meas tran trise2 when v(outp)=vhalf rise=2 td=200n
 let duty_pct = 100 * (tfall - trise) / (trise2 - trise)
 
-echo "freq_ghz = $&freq_ghz"
-echo "amp_v = $&amp_v"
-echo "swing_pct = $&swing_pct"
-echo "idd_ma = $&idd_ma"
-echo "duty_pct = $&duty_pct"
+if settled
+  echo "freq_ghz = $&freq_ghz"
+  echo "amp_v = $&amp_v"
+  echo "swing_pct = $&swing_pct"
+  echo "idd_ma = $&idd_ma"
+  echo "duty_pct = $&duty_pct"
+else
+  echo "vco: the filtered gates have not settled, so no figure is read"
+end
 .endc
 .end

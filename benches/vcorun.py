@@ -12,9 +12,9 @@ CODES = range(8)
 TARGET_HZ = 2.45e9
 TANK = ("v(xvco.tankp)", "v(xvco.tankn)")
 KICK = "ikick xvco.tankn xvco.tankp pulse(0 2m 5n 50p 50p 200p 1)"
-# The tail gate filter takes about 30 us to forget the operating point, where the tank is still,
-# so every transient starts with en rising and lets the fast start settle the gate. The
-# operating points of .noise and .op see en high through the source's dc value.
+# Every transient starts disabled and raises en at 1 ns, as in use. The start pulse that follows
+# holds the tail gate and the varactor gates on their levels for up to 140 ns, so readings begin
+# at 180 ns. The operating points of .noise and .op see en high through the source's dc value.
 SETTLE = 180e-9
 
 SPICEINIT = """set num_threads=1
@@ -100,13 +100,44 @@ def run(name, deck, stop):
         raise BenchError(str(error)) from None
 
 
+# SETTLING
+# The tail gate and the varactor gates sit behind filters of microseconds. Their settled values
+# are pbias and vgb, because neither filter carries dc current, so a reading is refused while
+# the mean of a gate over the window is further from its value than the limit.
+
+SETTLING = (
+    ("gate_error_mv", ("v(xvco.xcore.xtail.gate)",), "v(xvco.pbias)", 1.0),
+    ("vgate_error_mv", ("v(xvco.xcore.xvaractor.gp)", "v(xvco.xcore.xvaractor.gn)"),
+     "v(xvco.xcore.xvaractor.vgb)", 2.0),
+)
+
+
+def settling_errors(waves, late):
+    """Largest error of each filtered node from its settled value over whole cycles of the window, in mV."""
+    time = waves["time"][late]
+    differential = waves[TANK[0]][late] - waves[TANK[1]][late]
+    mean = lambda node: waveform.cycle_mean(time, waves[node][late], differential)
+    errors = {}
+    for name, nodes, target, _ in SETTLING:
+        settled = mean(target)
+        errors[name] = max((1e3 * (mean(node) - settled) for node in nodes), key=abs)
+    return errors
+
+
+def check_settled(label, errors):
+    for name, _, _, limit in SETTLING:
+        if not abs(errors[name]) <= limit:
+            raise BenchError(f"{label}: {name} is {errors[name]:.2f}, beyond {limit} mV, so the reading is refused")
+
+
 # SETTLED OSCILLATION
 
 def oscillation(name, setting, settle=SETTLE, window=10e-9, step=5e-12, extra="", probes=()):
-    """Frequency, differential amplitude and probe means after a kick that rings the tank up at once."""
+    """Frequency, differential amplitude, settling errors and probe means of a settled oscillation."""
     stop = settle + window
-    deck = inject.build_deck(header(), circuit(setting, KICK + "\n" + extra), stop, step, [*TANK, *probes],
-                             title="settled oscillation", initial="op")
+    watched = [node for _, nodes, target, _ in SETTLING for node in (*nodes, target)]
+    deck = inject.build_deck(header(), circuit(setting, KICK + "\n" + extra), stop, step,
+                             [*TANK, *watched, *probes], title="settled oscillation", initial="op")
     waves = run(name, deck, stop)
     time = waves["time"]
     late = time >= settle
@@ -114,9 +145,12 @@ def oscillation(name, setting, settle=SETTLE, window=10e-9, step=5e-12, extra=""
         raise BenchError(f"{name}: the run stopped before its measuring window")
     differential = waves[TANK[0]][late] - waves[TANK[1]][late]
     try:
+        errors = settling_errors(waves, late)
+        check_settled(name, errors)
         return {
             "frequency": waveform.frequency(time[late], differential, cycles=20),
             "amplitude": waveform.peak_amplitude(time[late], differential, cycles=20),
+            "settling": errors,
             "probes": {probe: float(waves[probe.lower()][late].mean()) for probe in probes},
         }
     except waveform.WaveformError as error:

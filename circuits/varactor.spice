@@ -1,14 +1,28 @@
-.subckt varactor tankp tankn vtune vss
-* COUPLING AND GATE BIAS
-* Each gate is biased from its own tank node, so it sits at the tank common mode and never
-* falls below source and drain on vss. No channel can form, and the C-V runs one way only.
-XCP tankp gp sky130_fd_pr__cap_mim_m3_1 w=35 l=35             ; 2.5 pF, keeps most of the tank swing on the gate
+.subckt varactor tankp tankn vtune vbank vdd vss
+* GATE BIAS LEVEL
+* A native follower copies vbank, filtered, onto vgb. It must sink the gates' charge when the
+* tank common mode rises at enable, about 1.3 pC a gate, and stay quiet at 1 MHz.
+XRI vbank vgbin vss sky130_fd_pr__res_high_po w=0.35 l=1000   ; 1 Mohm
+XCI vgbin vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50            ; 5 pF, 30 kHz
+XMF vdd vgbin vgb vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.8 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 0.81 to 0.95 V over corners
+XRF vgb vss vss sky130_fd_pr__res_high_po w=1 l=47            ; 15 kohm, 60 uA
+XCB vgb vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35              ; 2.5 pF
+
+* COUPLING
+* The 3 kohm gate resistors settle the gates in about 12 ns, so they follow the tank's common
+* mode from code to code, and make less noise at 1 MHz than a large resistor with its pole below
+* the offset. They cost about 4 % of the coil's conductance.
+XCP tankp gp sky130_fd_pr__cap_mim_m3_1 w=35 l=35             ; 2.5 pF
 XCN tankn gn sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XRP tankp gp vss sky130_fd_pr__res_high_po w=0.35 l=400       ; 400 kohm, gate pole near 140 kHz
-XRN tankn gn vss sky130_fd_pr__res_high_po w=0.35 l=400
+XRP vgb gp vss sky130_fd_pr__res_high_po w=1 l=9.2            ; 3 kohm
+XRN vgb gn vss sky130_fd_pr__res_high_po w=1 l=9.2
 
 * ACCUMULATION PAIR
-* n-well on vtune: accumulation at low vtune, depletion at high vtune
-XMVP vss gp vss vtune sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=36 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; span of 1.5 LSB, overlap at ss_hot
-XMVN vss gn vss vtune sky130_fd_pr__pfet_01v8 w=5 l=0.5 m=36 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* p+ source and drain on vss, n-well on vtune, 1 um fingers in rows with n-taps between them.
+* The well path is not in the kit's model. Each finger reaches a tap from both ends over 0.34 um
+* of spacing and half its width, distributed, on a 1.05 um pitch: 0.24 squares of n-well.
+XMVP vss gp vss wellp sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=150 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.17 pF of span
+XMVN vss gn vss welln sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=150 ad=0.29 as=0.29 pd=2.58 ps=2.58
+RWP wellp vtune {sw_rnw * 0.241 / 150} tc1=1.483e-3 tc2=7.824e-6
+RWN welln vtune {sw_rnw * 0.241 / 150} tc1=1.483e-3 tc2=7.824e-6
 .ends varactor

@@ -1,8 +1,11 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut of the VCO, with its cause and the fix
-that was kept. Figures name the bench and corner that showed them.
+Each entry is a failure met while building the VCO, with its cause and the fix that was kept.
+Figures name the bench and corner that showed them, and every one is from the schematic. The
+entries up to "Packet breakpoints skipped" belong to the first cut. The rest came with its
+revision after the design review of the first cut, which replaced the fast start, the boost leg
+and the first varactor, so some early fixes no longer stand in the circuit.
 
 Varactor C-V reversed at both ends
 ----------------------------------
@@ -123,8 +126,8 @@ Supply pushing above the specification at ss_cold
   - mirror devices at L = 2 um: the oscillator did not start, because the boost leg's gate then
     takes its charge from iref.
 
-- Status: open in ``signoff/pending``. A replica bias that gives the pfet diode the tail's
-  source-drain voltage would remove both modulation terms and is the next step.
+- Status: closed by the revision's cascoded mirror and longer tail (see "Supply rejection of the
+  tail current" below).
 
 Noise decks with the VCO disabled
 ---------------------------------
@@ -214,3 +217,288 @@ Packet breakpoints skipped
   rounding.
 - Fix: every packet has its own PWL, and the ISF uses the charge that each run actually
   delivered on its own time steps, which differs from the nominal charge by up to 1.3 %.
+
+Enable by current steering
+--------------------------
+
+The bias and the filtered tail gate stay settled whenever the reference current flows. en only
+steers the tail current between the core (``XMSC``) and a dummy nfet diode (``XMD``) that holds
+the tail's drain near ntail's oscillating level, so the gate never slews on enable and the tail
+never leaves saturation. A start timer closes the bypass across the filter resistor and drives
+``start``:
+
+- en low empties the timer at once, so ``start`` is high and the bypass is closed while disabled;
+- the timer is charged by a 1:480 copy of the tail whose gate is the filtered gate, so after a
+  supply ramp or a late reference current it cannot time out before the gate has arrived;
+- a 1 Mohm leak empties it once the reference current has gone.
+
+We chose this over the first cut's mended timers because the gate then needs no slew in the two
+timed cases (en rising, 30 ns low pulse). Both reach 90 % of the amplitude in 5 to 11 ns at every
+corner (``startup``), because the full tail current is there at once. The price is the disabled
+current: with en low and the reference on, the tail runs into the dummy (``startup``
+disabled_ma, 3.5 mA at tt). Power-down is en and the reference low together.
+
+Tail gate not settled after power-up
+------------------------------------
+
+- Seen: ``startup`` at tt, supply ramp and late reference current: the tail gate ended 9.2 and
+  8.9 mV from pbias, so both cases read 999.
+- Cause: the bypass, a 4 um nfet of about 700 ohm, with the gate's 60 pF made a 42 ns settling
+  time. The timer starts when the gate is about 60 mV from pbias and ran out with 2 to 9 mV left,
+  which the 4 Mohm filter then holds for hundreds of microseconds.
+- Fix: a 20 um bypass (about 150 ohm) and the diode at 1:8 of the tail in place of 1:12. The
+  ``start`` inverter's nfet is long, so the bypass opens slowly and its channel charge goes back
+  to pbias. The gate now ends within 1.2 mV of pbias in those cases at every corner.
+
+Slow arrival of the reference current
+-------------------------------------
+
+- Seen: in a deck of the bias and tail alone at tt, pbias did not move for about 100 ns after the
+  reference current started.
+- Cause: the first cascodes were 800 um wide at L = 1 um and the mirror devices 240 um at
+  L = 2 um. The 50 uA reference needed about 150 ns to charge their gates.
+- Fix: mirror devices at L = 1 um and cascodes sized for the same density at a fifth of the area.
+  The supply rejection was checked again after the change.
+
+Break before make at the steering switches
+------------------------------------------
+
+- Seen: at ss_cold the tail's drain rose to 1.52 V for about a nanosecond after en rose, and the
+  gate took a 1.9 mV kick.
+- Cause: both switches were driven straight from en and en_b, so the dummy let go before the core
+  switch closed.
+- Fix: the dummy switch takes en_d, one inverter later than en_b.
+
+Kick seeds
+----------
+
+- Seen: ``signoff sim`` refuses a deck with ``setseed`` in its control block, because a deck
+  simulates one sample.
+- Fix: two trrandom sources of the same density at the tank. Each run turns one of them off, and
+  the second source draws other numbers than the first (checked on a small deck), so the second
+  run starts from another noise sequence. ``startup`` prints both t90 and their spread
+  (kick_spread_pct), which a row holds to 10 %.
+
+Frequency against tail current read from the disabled state
+-----------------------------------------------------------
+
+- Seen: ``push`` printed 97.5 MHz/mA at tt and 197 MHz/mA at ss_cold for a 30 uA step into ntail.
+- Cause: the step was held from the operating point. With en low the core has no other current,
+  so the two runs started from different disabled states (ntail forward biasing its n-well at
+  -30 uA), and the first varactor's gates, which settled over about 1.2 us, still held it at
+  180 ns.
+- Fix: the step starts with en. ``push`` read 43.0 MHz/mA at tt with the first varactor.
+
+Tail gate filter noise
+----------------------
+
+- Seen: with the L = 2 um tail, the first cut's 1 Mohm in four 250 kohm segments (w = 1 um) and
+  10 pF, the filter's noise current at 1 MHz was 6.5 dB below the tail's own (a ``.noise`` deck at
+  tt with ntail held).
+- Cause: the tail's gate capacitance (49 pF) is most of the filter capacitance, and the wide
+  resistor's body capacitance shunts its upstream segments.
+- Attempts at tt, filter noise relative to the tail's channel noise: 1 Mohm (w = 1 um) with
+  30 pF, -9.0 dB, and with 50 pF, -11.0 dB; 2 Mohm (w = 0.35 um) with 10 pF, -9.8 dB, and with
+  30 pF, -12.3 dB; 4 Mohm (w = 0.35 um) with 10 pF, -12.0 dB, and with 20 pF, -13.3 dB; 6 Mohm
+  with 1 pF, -10.7 dB.
+- Fix: 4 Mohm of w = 0.35 um in four segments and 10 pF of MIM, which keeps the bypass fast.
+  ``startup`` prints filter_noise_db of -11.0 to -12.8 dB over the corners.
+
+Supply rejection of the tail current
+------------------------------------
+
+Attempts, each the tail current's change per volt of supply at ss_cold from a deck of the bias
+and tail alone, with ntail held at its oscillating level and the bench's 1 Mohm reference
+source (2.2 %/V of the total):
+
+- first cut (nfet mirror and tail at L = 1 um): 23.9 %/V;
+- nfet mirror at L = 4 um: 17.1 %/V; at L = 8 um: 14.3 %/V; with the tail at L = 2 um as well:
+  11.9 %/V, and at L = 4 um: 11.0 %/V. A long mirror alone cannot reach 8 %/V, because at 0.3 V
+  of drain it is barely in saturation;
+- cascoded nfet mirror (reference resistor 1.6 kohm) with the tail at L = 2 um: 7.4 %/V;
+- the same with the cascodes at L = 0.5 um: 8.7 %/V (rejected);
+- the kept circuit, with the tail's own Vsd reduced by the steering switch: 8.3 %/V at ss_cold
+  and 7.8 %/V at ss_hot with a 400 um switch, and 7.7 %/V and 7.1 %/V with the kept 800 um switch.
+
+Varactor attempts in inversion mode
+-----------------------------------
+
+- Seen: no gate-bias window for the pfet_01v8 pair (source and drain on vtune, n-well on vdd).
+  Figures from a private large-signal deck (the pair alone, 1.0 V differential drive at 2.45 GHz),
+  with Kvco taken at a 2.11 pF tank:
+
+  - attempt 1, 2.5 pF coupling, 36 fingers of 5 x 0.5 um, Vgb 0.42 V: span 158 fF and Kvco
+    189 MHz/V at ss_cold, oxide 2.03 V at ff_cold (2.17 V at 1.3 V amplitude);
+  - attempt 2, 0.47 pF coupling, 100 fingers: oxide 1.975 V at Vgb 0.35 V (ff_cold, 1.3 V),
+    span 86 to 89 fF and Kvco 118 to 126 MHz/V at ss_cold for Vgb 0.35 to 0.45 V. The C-V moves
+    0.24 V per volt of n-well, 28 MHz/V of pushing at this size and about 45 at the span needed;
+  - attempt 3, 1.27 pF coupling, 100 fingers: oxide 2.02 V at Vgb 0.45 V, Kvco 267 to 285 MHz/V
+    at ss_cold.
+
+- Cause: the C-V edge sits at Vgb plus |Vth| with the body effect, 1.1 to 1.5 V, and is about
+  0.45 V wide. The oxide needs Vgb above about 0.65 times the coupling ratio, so only 0.5 to
+  0.6 V of the 1.62 V range tunes at ss_cold. The pfet_01v8_lvt pair was sharper still and has
+  the same body effect.
+- Fix: an accumulation pfet_01v8 with 1 um fingers and its n-well on vtune, with n-taps between
+  its rows. It has no body effect, and its transition is 1.0 to 1.4 V wide for each unit of span.
+  Its n-well path is an explicit resistor of 0.24 squares a finger at the kit's n-well sheet
+  resistance for the corner. The departure is listed in ``signoff/pending``.
+
+Start switches on the varactor gates
+------------------------------------
+
+- Seen: gates 7 to 16 mV off vgb after start ended (private deck, tt, stand-in bias).
+- Cause: at enable the tank common mode rises from 0.05 to 0.57 V and pushes about 1.3 pC
+  into each gate. A high-impedance vgb could not take it. A transmission gate with the gate
+  swing across it rectified by about 80 mV, and its channel charge kicked the gates at release.
+- Fix: no switches. A native follower makes vgb stiff, and 3 kohm gate resistors settle the gates
+  in about 12 ns, at about 4 % of the coil's conductance.
+
+Bank charge on vbank
+--------------------
+
+- Seen: vbank swung between 0.6 and 1.43 V during code steps, and the frequency drifted 3 MHz
+  over 700 ns (private deck, tt). The first vtune point read 9 MHz above the second.
+- Cause: each unit that turns off draws up to 2 pC from vbank, and the tank pushes charge back
+  through the unit capacitors at enable.
+- Fix: the off level comes from a native follower of filtered vbank.
+
+Gates unsettled after a unit turns on
+-------------------------------------
+
+- Seen: 3 to 4.8 mV of gate error at codes 3, 6 and 7 (private tune deck, ss_hot).
+- Cause: the switch nodes discharged through 5 to 20 kohm and pulled the tank common mode for
+  about 7 ns.
+- Fix: w = 1 um nfet pull-downs on the switch nodes, and 14 ns segments.
+
+Bank on-switch oxide at the fast corners
+----------------------------------------
+
+- Seen: ``tune`` oxide_max_v of 1.994 V at ff_cold and 1.9995 V at ff_hot.
+- Cause: an on switch has vdd on its gate while the tank ripples its channel 10 to 20 mV below
+  vss.
+- Fix: the on switch's nodes sit on a 50 mV tap of the off-level follower's load. ``tune`` then
+  reads 1.932 V at ff_hot.
+
+Tune bench errors
+-----------------
+
+- Seen: vgate_error_mv printed empty and the refusal never fired (tt).
+- Cause: a vector named ge is read by ngspice as the comparison operator.
+- Fix: renamed.
+
+- Seen: a 15 mV gate shift from code to code (tt).
+- Cause: the gate error was averaged over 4 ns, which is not a whole number of cycles.
+- Fix: the error is averaged over exactly 8 periods, between zero crossings.
+
+- Seen: 7.5 CPU minutes for one transient per vtune point.
+- Cause: the trrandom kick sets a breakpoint every 10 ps for the whole run.
+- Fix: a 2 mA, 200 ps pulse kick. The bench takes 2.6 to 2.9 CPU minutes per corner, and its
+  figures moved by at most 3 MHz.
+
+Gate errors read over part of a cycle
+-------------------------------------
+
+- Seen: every command bench refused its 2.45 GHz search at tt, with a varactor gate 4.9 mV off
+  vgb.
+- Cause: the settling check took the mean of the samples over 10 ns, which is neither a whole
+  number of cycles nor weighted by time, while the gates swing by 0.5 V.
+- Fix: the gates and their levels are averaged over whole cycles of the tank
+  (``tank.waveform.cycle_mean``, and between zero crossings in ``vco``). ``vco`` reads 0.1 mV at
+  tt.
+
+Buffers drawing current in power-down
+-------------------------------------
+
+- Seen: ``startup`` with en and the reference low: 1.0 mA at tt and 2.2 mA at ff_hot.
+- Cause: with the tank idle each self-biased inverter sits at its trip point.
+- Fix: en opens a footer under the first inverter and holds its output high, which leaves both
+  inverters without a path. ``startup`` off_ua reads 3.8 uA at tt.
+
+Gate sensitivity below its own check
+------------------------------------
+
+- Seen: the 20 nA per gate that ``isf`` injected to find the frequency's sensitivity to the
+  varactor gates moves them by about 0.03 mV through 3 kohm, below the bench's 0.1 mV check.
+- Fix: the current goes into vgb, which moves both gates together and leaves them settled on it.
+  The gate noise is taken as the common mode of the two gates, from ``.noise`` of one gate and of
+  their difference, because the follower's noise reaches both gates alike.
+
+ISF shifts read before they settled
+-----------------------------------
+
+- Seen: ``isf`` at tt (first cut's circuit) at 10-cycle spacing: the delay still moved across the
+  reading window by up to 3.5 % of the shift at tankp and 7.2 % at ntail.
+- Cause: a packet's amplitude disturbance decays by about 0.65 a cycle, later more slowly, and
+  turns into phase while it decays.
+- Fix: packets 14 cycles apart and a 2 % drift check. Worst drift 1.16 % (tankp) and 1.38 %
+  (ntail). A packet whose own shift is below the rms shift of its sequence is held to 2 % of that
+  rms shift, because near a zero of the ISF the earlier packets' tails still move the delay.
+
+Slow node read as half its dc term
+----------------------------------
+
+- Seen: ``tests/cases/lc_slow_fixture.spice`` (capacitance on a node that drains over about 245
+  cycles): single packets read after 1200 cycles give c0 = -0.495, the 10-cycle sequence read
+  -0.221 with the sizes agreeing within 0.27 %.
+- Cause: each packet detunes the tank long after its window, and the error is linear in the
+  charge, so the size check cannot see it.
+- Fix: the drift check, which fails the sequence at 27 of 32 packets (up to 7.1 %).
+
+Packet runs too slow at a 1 ps step
+-----------------------------------
+
+- Seen: ``isf`` at tt took 841.6 s of CPU (seven 1 ps runs, each settling 180 ns).
+- Fix: 2 ps between packets, and PWL points 1.25 ps apart that keep the step under 0.7 ps within
+  25 ps of each packet. The ISFs agree with an all-1 ps run within 0.62 % (tankp) and 0.72 %
+  (ntail) rms at tt.
+
+Packet runs resumed at the wrong temperature
+--------------------------------------------
+
+- Seen: the packet runs, resumed with ``snload`` from one saved settling run, oscillated 1.9 %
+  faster than the saved run at ss_cold, 2.6 % slower at ss_hot and 2.7 % faster at ff_cold,
+  while at tt they matched. The packets then drifted through the cycle, and the two packet
+  sizes disagreed by 7.1 % at ss_hot and 126 % at ff_cold.
+- Cause: a resumed circuit takes the kit's resistors at their 27 C values (a res_high_po fed by
+  1 uA settled 0.46 % off its -40 C voltage after a resume, towards its 27 C one), so the bias
+  levels that set the varactor moved.
+- Fix: every packet run settles from the operating point as the first run did, at about 1.5
+  times the CPU time.
+
+Delay noise at a 5 ps step
+--------------------------
+
+- Seen: LC fixture at 5 ps between packets: the sizes differed by 7.5 % and delays jittered by
+  about 15 fs on identical time points. Drift 5.9 % at 3 ps, 0.92 % at 2.5 ps, 0.49 % at 2 ps.
+- Cause: Newton stops at reltol = 1e-3, and the two runs converge to different points within it
+  once the predictor is poor. A tighter reltol makes the step control diverge between runs.
+- Fix: 2 ps between packets.
+
+Crossings interpolated linearly
+-------------------------------
+
+- Seen: crossings from every fifth point of a 1 ps VCO run were off by up to 6.8 fs (linear).
+- Fix: the ISF readings take the root of a cubic through four points (0.1 fs at 5 ps). The LC
+  fixture's drift at 1 ps fell from 0.67 % to 0.22 %.
+
+Snapshot keeps its step and stop
+--------------------------------
+
+- Seen: a run resumed from a 5 ps snapshot kept 5 ps and ran to the saved run's stop.
+- Fix: the settling run uses the packet runs' step. The snapshots have since gone (see above).
+
+Packet breakpoints lost after a resume
+--------------------------------------
+
+- Seen: PWL points that all lie after the saved time are not honoured by a resumed run.
+- Cause: ngspice sets a PWL's next breakpoint only when the run reaches one of its points.
+- Fix: each settling source has one zero point just after the settling, repeated in every packet
+  PWL. It stays now that the runs are not resumed, so that all runs share their breakpoints.
+
+Known answers that could not fail
+---------------------------------
+
+- Seen: assertions on 1e-14 C charges and 1e-22 A^2/Hz densities passed with the sign flipped.
+- Cause: ``pytest.approx`` adds an absolute tolerance of 1e-12 by default.
+- Fix: ``abs=0`` on such assertions.

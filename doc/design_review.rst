@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed twice before design work. The first review found eight faults, each with
 a failing case, and the plan was changed before any circuit was drawn. The second review read
-the corrected plan and the specification and raised four more cases. The tables give each
-case, its severity, what was done and the run that covers it. Results name the run that made
-them and are schematic figures, because the core is not drawn yet.
+the corrected plan and the specification and raised four more cases. The first cut of the whole
+VCO was then reviewed (findings 9 to 20) and the revised plan once more (findings 21 to 25).
+The tables give each case, its severity, what was done and the run that covers it. Results name
+the run that made them and are schematic figures, because the core is not drawn yet. The first
+two tables give the first cut's results as they stood, so where a later fix replaced a first-cut
+answer the third table says so.
 
 First review
 ------------
@@ -91,3 +94,90 @@ Second review
      - The case held for the planned gate bias near 0 V. The gate now follows the tank common
        mode, and a row holds the peak gate-channel voltage to 1.98 V
      - Row varactor_oxide, ``tune`` vgs_max_v at every corner. 1.956 V at ff_cold. Met, with 24 mV of margin.
+
+Review of the first cut and of the revised plan
+-----------------------------------------------
+
+Results are from one ``signoff run signoff/vco.toml`` of the revised circuit in the work tree,
+and for the phase noise from ``signoff sim signoff/vco.toml isf`` at each corner after the fixes
+that run called for.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 32 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 9, 21: power-up with en high never starts the tail, a 30 ns low pulse leaves the tank dead
+       for about 100 us, and a series enable switch would kick the filtered gate by 30 to 55 mV
+     - high
+     - The bias and filtered gate stay settled while iref flows. en steers the tail current
+       between the core and a dummy diode, so the gate never slews. A start timer, charged by a
+       copy of the tail and emptied while en is low, bypasses the filter after enable, power-up
+       and a late reference. No nfet sits on a body other than vss
+     - ``startup``, four cases at every corner. t90 of 5.6 to 13.0 ns after en and after a 30 ns
+       low pulse, settled after a supply ramp in 233 to 297 ns and after a late reference in
+       135 to 209 ns, tail gate within 1.2 mV of pbias in every case. Met (rows startup_time,
+       settle_after_ramp, settle_after_reference)
+   * - 10: start-up works only while the boost leg copies the mirror exactly
+     - high
+     - The boost leg and its timers are gone
+     - As above
+   * - 11, 22, 23: supply pushing comes from the nfet mirror's drain, a cascode has 0.29 V to work
+       in, and a 0.12 V tail floor is in triode
+     - high
+     - Cascoded nfet mirror in weak inversion, its cascode gate from a resistor in the reference
+       branch; pfet diode and tail at L = 2 um; tail Vsd floor of Vdsat + 0.1 V while oscillating
+     - ``push`` at every corner: 12.6 to 19.3 MHz/V (ss_cold worst), against 54.1 for the first
+       cut. Tail current 7.7 %/V at ss_cold from a deck of the bias and tail alone. ``startup``
+       tail_vsd_v 0.390 V at ss_cold. Met (rows pushing, tail_headroom)
+   * - 12: the frequency moves 67.6 MHz per mA of tail current
+     - high
+     - pfet pair at twice the nfet pair instead of 3.25 times, recentred by the bank's trim
+     - ``push`` dfdi_mhz_per_ma: 38.7 at tt, 27.6 to 43.5 over the corners. Printed, no row
+   * - 13: the tail gate filter's thermal noise is the largest single source
+     - high
+     - 4 Mohm of narrow res_high_po and 10 pF of MIM beside the L = 2 um tail's own 49 pF
+     - ``startup`` filter_noise_db: -11.0 to -12.8 dB. Met (row tail_filter_noise)
+   * - 14, 15, 24: the accumulation varactor's n-well path is unmodelled, the inversion-mode pair
+       has a 10 mV window, and its body effect can spend the pushing budget
+     - high
+     - Three recorded attempts on the inversion-mode pair found no window, so the varactor is an
+       accumulation pfet_01v8 with 1 um fingers and n-taps between rows, n-well on vtune (no
+       body effect), its well resistance an explicit element at the corner's sheet resistance.
+       Gates on a native follower of vbank through 3 kohm
+     - ``tune`` at every corner: overlap 20.7 MHz at ss_hot, coverage 2.099 to 2.837 GHz, Kvco at
+       most 137 MHz/V, no reversal; gate window of at least 100 mV. Departure listed in
+       ``signoff/pending``
+   * - 16: the bank's off switch sees 2.46 V at ff_cold and its off nodes push
+     - high
+     - Off nodes on a follower of vbank; on nodes on a 50 mV tap, because the on switch's channel
+       rippled below vss with vdd on its gate
+     - ``tune`` oxide_max_v over varactors and bank switches: 1.938 V at ff_cold. Met (row oxide)
+   * - 17: tune reads vtune only at its ends
+     - medium
+     - 9 vtune points per code, local Kvco and reversals printed
+     - Rows varactor_monotonic (0 MHz everywhere) and kvco_max (137 MHz/V at ff_cold). Met
+   * - 18: benches read the tail gate and the varactor gates before they settle
+     - medium
+     - ``vco``, ``tune`` and the command benches average each gate over whole cycles and refuse a
+       reading beyond 1 mV (tail gate) or 2 mV (varactor gates)
+     - Rows tail_gate_settled (-0.25 mV worst), varactor_gates_settled (0.29 mV) and
+       tune_gates_settled (1.55 mV). Met
+   * - 19: ISF shifts are read unsettled and slow noise is summed without its cross-spectra
+     - medium
+     - A 2 % drift check, packets 18 cycles apart, both sizes at ntail, the slow terms weighted
+       with the 1 MHz cross-spectra beyond the carrier level, old outputs removed
+     - ``tests/cases/lc_slow_fixture.spice`` fails the drift check at 10-cycle spacing, pytest
+       cases on correlated sources. Passes
+   * - 20: layout readiness (deep n-well nfets, MIM overlap, one-sided trim)
+     - medium
+     - The deep n-well nfets are gone and the trim capacitor is two halves of opposite
+       orientation. The MIM check waits for the layout
+     - Listed in ``signoff/pending`` (core-layout)
+   * - 25: -117 dBc/Hz at tt is out of reach of the listed levers
+     - medium
+     - The tt budget is -115 dBc/Hz
+     - ``isf`` at tt, see the README

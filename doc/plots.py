@@ -13,27 +13,44 @@ import numpy as np
 RUNS = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/vco/spec")
 ISF_RUNS = Path(sys.argv[2]) if len(sys.argv) > 2 else RUNS
 OUT = Path(__file__).resolve().parent
-LINE = re.compile(r"^tune: code (\d) vtune (\S+) freq (\S+) GHz amp (\S+) V", re.M)
+LINE = re.compile(r"^tune: vtune (\S+) code (\d) freq (\S+) GHz", re.M)
+
+
+def curves(corner):
+    """Frequency against vtune of each band code from a tune log."""
+    log = (RUNS / "tune" / corner / "run.log").read_text()
+    found = {}
+    for vtune, code, frequency in LINE.findall(log):
+        found.setdefault(int(code), []).append((float(vtune), float(frequency)))
+    if len(found) != 8 or any(len(points) < 9 for points in found.values()):
+        raise SystemExit(f"tune log of {corner} does not hold nine vtune points of all eight codes")
+    return {code: np.array(sorted(points)) for code, points in found.items()}
 
 
 def bands(corners=("tt", "ss_hot", "ff_cold")):
     figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=110)
     for offset, corner in zip((-0.2, 0.0, 0.2), corners):
-        log = (RUNS / "tune" / corner / "run.log").read_text()
-        ranges = {}
-        for code, vtune, frequency, _ in LINE.findall(log):
-            ranges.setdefault(int(code), []).append(float(frequency))
-        if len(ranges) != 8 or any(len(values) != 2 for values in ranges.values()):
-            raise SystemExit(f"tune log of {corner} does not hold both ends of all eight codes")
-        for code, values in ranges.items():
-            axis.plot([code + offset] * 2, values, lw=4, color=f"C{corners.index(corner)}",
-                      label=corner if code == 0 else None)
+        for code, points in curves(corner).items():
+            axis.plot([code + offset] * 2, [points[:, 1].min(), points[:, 1].max()], lw=4,
+                      color=f"C{corners.index(corner)}", label=corner if code == 0 else None)
     axis.axhspan(2.3, 2.6, color="0.9", zorder=0)
     axis.set_xlabel("band code")
     axis.set_ylabel("frequency (GHz), vtune 0 to vdd")
     axis.legend(frameon=False, fontsize=8)
     figure.tight_layout()
     figure.savefig(OUT / "bands.png")
+
+
+def tuning(corner="tt"):
+    figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=110)
+    for code, points in curves(corner).items():
+        axis.plot(points[:, 0], points[:, 1], "o-", ms=3, label=f"{code:03b}")
+    axis.axhspan(2.3, 2.6, color="0.9", zorder=0)
+    axis.set_xlabel("vtune (V)")
+    axis.set_ylabel(f"frequency (GHz) at {corner}")
+    axis.legend(frameon=False, fontsize=7, ncol=4)
+    figure.tight_layout()
+    figure.savefig(OUT / "tuning.png")
 
 
 def isf_plot(corner="tt"):
@@ -51,4 +68,5 @@ def isf_plot(corner="tt"):
 
 if __name__ == "__main__":
     bands()
+    tuning()
     isf_plot()

@@ -32,25 +32,46 @@ def packet_corners(centres, rise=PACKET_RISE, top=PACKET_TOP):
     return centres + np.array([-half, -top / 2, top / 2, half])
 
 
-def packet_source(name, node, centres, charges, rise=PACKET_RISE, top=PACKET_TOP, return_node="0"):
+def packet_points(centres, margin=0.0, rise=PACKET_RISE, top=PACKET_TOP):
+    """PWL times of the packets centred at centres, one row a packet.
+
+    Without a margin these are the trapezoid's corners. With one, points half
+    a rise apart run from margin before each centre to margin after it. Every
+    PWL point is a breakpoint, after which ngspice restarts its step at a
+    tenth of the gap and doubles it, so this comb keeps the step near a packet
+    under 0.7 ps whatever the maximum step of the run.
+    """
+    centres = np.atleast_1d(np.asarray(centres, dtype=float))[:, None]
+    half = rise + top / 2
+    offsets = np.array([-half, -top / 2, top / 2, half])
+    if margin > 0:
+        count = int(np.ceil(margin / (rise / 2) - 1e-9))
+        offsets = np.concatenate([offsets, np.arange(-count, count + 1) * rise / 2])
+        offsets = np.unique(np.round(offsets, 18))
+    return centres + offsets
+
+
+def packet_source(name, node, centres, charges, rise=PACKET_RISE, top=PACKET_TOP, return_node="0",
+                  margin=0.0, anchor=None):
     """One PWL current source with a trapezoidal packet centred at each time.
 
     Positive charge flows into node and out of return_node. A zero charge
-    keeps every corner of the PWL, so a reference run with zero charges
-    shares the breakpoints of the injected run.
+    keeps every point of the PWL, so a reference run with zero charges
+    shares the breakpoints of the injected run. An anchor is a zero point
+    ahead of the packets (see settle).
     """
-    corners = packet_corners(centres, rise, top)
-    charges = np.broadcast_to(np.asarray(charges, dtype=float), corners.shape[:1])
-    if corners.size and corners[0, 0] <= 0:
-        raise ValueError("the first packet must start after time zero")
-    if np.any(corners[1:, 0] <= corners[:-1, -1]):
+    rows = packet_points(centres, margin, rise, top)
+    charges = np.broadcast_to(np.asarray(charges, dtype=float), rows.shape[:1])
+    earliest = 0.0 if anchor is None else anchor
+    if rows.size and rows[0, 0] <= earliest:
+        raise ValueError("the first packet must start after time zero and after the anchor")
+    if np.any(rows[1:, 0] <= rows[:-1, -1]):
         raise ValueError("charge packets overlap")
 
-    points = ["0 0"]
-    for row, charge in zip(corners, charges):
-        peak = packet_current(charge, rise, top)
-        for corner, value in zip(row, (0.0, peak, peak, 0.0)):
-            points.append(f"{corner:.15e} {value:.9e}")
+    points = ["0 0"] + ([] if anchor is None else [f"{anchor:.15e} 0"])
+    for centre, row, charge in zip(np.atleast_1d(centres), rows, charges):
+        for time, value in zip(row, packet_waveform(row, centre, charge, rise, top)):
+            points.append(f"{time:.15e} {value:.9e}")
 
     lines = [f"{name} {return_node} {node} pwl("]
     lines += [f"+ {point}" for point in points]
@@ -89,21 +110,24 @@ def delivered_charge(time, centres, charges, rise=PACKET_RISE, top=PACKET_TOP):
     return np.array(delivered)
 
 
-def check_breakpoints(reference, perturbed, centres, max_step, rise=PACKET_RISE, top=PACKET_TOP):
+def check_breakpoints(reference, perturbed, centres, max_step, rise=PACKET_RISE, top=PACKET_TOP,
+                      margin=0.0, step=None):
     """Raise unless both runs take the same time points around every packet.
 
     The reference run must carry the same sources at zero charge, because a
-    PWL corner forces a breakpoint and a run without it takes another step
-    sequence there.
+    PWL point forces a breakpoint and a run without it takes another step
+    sequence there. Points may differ by a hundredth of step (default
+    max_step).
     """
     reference = np.asarray(reference, dtype=float)
     perturbed = np.asarray(perturbed, dtype=float)
+    tolerance = 0.01 * (step or max_step)
     mismatched = 0
-    for row in packet_corners(centres, rise, top):
+    for row in packet_points(centres, margin, rise, top):
         low, high = row[0] - 2 * max_step, row[-1] + 2 * max_step
         first = reference[(reference >= low) & (reference <= high)]
         second = perturbed[(perturbed >= low) & (perturbed <= high)]
-        if first.size != second.size or np.any(np.abs(first - second) > 0.01 * max_step):
+        if first.size != second.size or np.any(np.abs(first - second) > tolerance):
             mismatched += 1
     if mismatched:
         raise isf.ISFError(f"the reference run takes other time points than the injected run at "
@@ -111,7 +135,44 @@ def check_breakpoints(reference, perturbed, centres, max_step, rise=PACKET_RISE,
                            "breakpoints")
 
 
+def check_same_steps(reference, perturbed, step):
+    """Raise unless an injected run takes the reference's time points from its start on.
+
+    The numerical phase error of the integration cancels between the runs
+    only where both take the same steps.
+    """
+    reference = np.asarray(reference, dtype=float)
+    perturbed = np.asarray(perturbed, dtype=float)
+    shared = reference[reference >= perturbed[0] - 0.01 * step]
+    if shared.size != perturbed.size:
+        raise isf.ISFError(f"the injected run takes {perturbed.size} time points where the reference "
+                           f"takes {shared.size}, so they do not share their steps")
+    worst = np.max(np.abs(shared - perturbed))
+    if not worst <= 0.01 * step:
+        raise isf.ISFError(f"the injected run's time points stray up to {worst * 1e15:.1f} fs from the "
+                           "reference's, so they do not share their steps")
+
+
+def check_packet_steps(time, centres, step, margin=0.0, rise=PACKET_RISE, top=PACKET_TOP):
+    """Raise unless the run steps by at most step from the first to the last point of each packet."""
+    time = np.asarray(time, dtype=float)
+    largest = 0.0
+    for row in packet_points(centres, margin, rise, top):
+        inside = time[(time >= row[0] - 0.01 * step) & (time <= row[-1] + 0.01 * step)]
+        if inside.size < 2:
+            raise isf.ISFError(f"the run has no time points at the packet at {row.mean():.6e} s")
+        edges = [inside[0] - row[0], row[-1] - inside[-1]]
+        largest = max(largest, np.max(np.diff(inside)), *edges)
+    if not largest <= step * (1 + 1e-6):
+        raise isf.ISFError(f"the run steps by up to {largest * 1e12:.2f} ps around a packet, "
+                           f"more than {step * 1e12:.2f} ps")
+    return largest
+
+
 # DECK
+
+SETTINGS = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=15"]
+
 
 def build_deck(header, circuit, stop, max_step, save, sources="", title="isf run",
                initial="uic", output=OUTPUT):
@@ -130,10 +191,7 @@ def build_deck(header, circuit, stop, max_step, save, sources="", title="isf run
         f".save {vectors}",
         f".tran {max_step:.6e} {stop:.9e} 0 {max_step:.6e}{uic}",
         ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=15",
+        *SETTINGS,
         "run",
         f"wrdata {output} {vectors}",
         ".endc",
@@ -150,6 +208,7 @@ FAILURES = [
     re.compile(r"timestep too small", re.IGNORECASE),
     re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
     re.compile(r"instance line, ignored|could not find|unknown subckt|no such vector", re.IGNORECASE),
+    re.compile(r"command '\w+' (is|will be) i\w*ored", re.IGNORECASE),
 ]
 
 
@@ -173,16 +232,21 @@ def read_wrdata(path):
     return {name.lower(): data[:, index] for index, name in enumerate(names)}
 
 
-def run_ngspice(folder, deck_name):
-    """Run ngspice -b on a deck in folder and return its log.
+def run_ngspice(folder, deck_name, script=None):
+    """Run ngspice on a deck in folder and return its log.
 
-    Raises SimulationError on a non-zero exit, or an error, failed measure or
-    ignored line in the log.
+    With a script, ngspice reads those commands in pipe mode instead of
+    running the deck in batch mode. Raises SimulationError on a non-zero
+    exit, or an error, failed measure or ignored line in the log.
     """
     folder = Path(folder)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=environment,
-                            stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    if script is None:
+        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=environment,
+                                stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    else:
+        result = subprocess.run(["ngspice", "-p"], cwd=folder, env=environment, input=script,
+                                capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / "ngspice.log").write_text(log)
 
@@ -196,18 +260,7 @@ def run_ngspice(folder, deck_name):
     return log
 
 
-def run_deck(deck, folder, stop=None, output=OUTPUT):
-    """Run a deck with ngspice -b in folder and return its waveforms by name.
-
-    Raises SimulationError as run_ngspice does, and on a missing or empty
-    output file or a run that ends before stop.
-    """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / output).unlink(missing_ok=True)
-    (folder / "deck.cir").write_text(deck)
-    run_ngspice(folder, "deck.cir")
-
+def _checked_waves(folder, output, stop):
     waves = read_wrdata(folder / output)
     if "time" not in waves:
         raise SimulationError(f"{folder / output} has no time column")
@@ -216,13 +269,35 @@ def run_deck(deck, folder, stop=None, output=OUTPUT):
     return waves
 
 
+def _prepared(folder, spiceinit, *stale):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if spiceinit:
+        (folder / ".spiceinit").write_text(spiceinit)
+    for name in stale:
+        (folder / name).unlink(missing_ok=True)
+    return folder
+
+
+def run_deck(deck, folder, stop=None, output=OUTPUT, spiceinit=""):
+    """Run a deck with ngspice -b in folder and return its waveforms by name.
+
+    Raises SimulationError as run_ngspice does, and on a missing or empty
+    output file or a run that ends before stop.
+    """
+    folder = _prepared(folder, spiceinit, "deck.cir", output)
+    (folder / "deck.cir").write_text(deck)
+    run_ngspice(folder, "deck.cir")
+    return _checked_waves(folder, output, stop)
+
+
 def run_many(jobs, workers=1):
-    """Run (deck, folder, stop) jobs, at most workers ngspice processes at a time."""
+    """Call each job (a function without arguments), at most workers at a time."""
     jobs = list(jobs)
     if workers <= 1:
-        return [run_deck(*job) for job in jobs]
+        return [job() for job in jobs]
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda job: run_deck(*job), jobs))
+        return list(pool.map(lambda job: job(), jobs))
 
 
 # ISF RUNS
@@ -235,14 +310,21 @@ class Oscillator:
     signal: tuple                                   # vector names, positive then negative
     folder: Path                                    # run folders go below it
     level: float = 0.0
-    max_step: float = 1e-12
+    max_step: float = 1e-12                         # largest step of a run
+    packet_step: float = 1e-12                      # largest step around a packet
+    margin: float = 0.0                             # fine steps this far either side of a packet
     workers: int = 1
     initial: str = "uic"                            # "op" settles the bias first
+    spiceinit: str = ""                             # .spiceinit of every run folder
 
-    def deck(self, stop, sources="", title="isf run"):
-        save = list(dict.fromkeys(self.signal))
-        return build_deck(self.header, self.circuit, stop, self.max_step, save, sources, title,
-                          initial=self.initial)
+    @property
+    def save(self):
+        return list(dict.fromkeys(self.signal))
+
+    def deck(self, stop, sources="", title="isf run", output=OUTPUT):
+        """Deck of a run of this circuit (see build_deck)."""
+        return build_deck(self.header, self.circuit, stop, self.max_step, self.save, sources, title,
+                          initial=self.initial, output=output)
 
     def observed(self, waves):
         for name in self.signal:
@@ -253,8 +335,9 @@ class Oscillator:
         return waves["time"], waveform.differential(positive, negative)
 
     def crossings(self, waves):
+        # cubic, because a delay is read to a fraction of a femtosecond between steps of picoseconds
         time, voltage = self.observed(waves)
-        return waveform.crossings(time, voltage, self.level)
+        return waveform.crossings(time, voltage, self.level, order=3)
 
 
 @dataclass
@@ -263,7 +346,7 @@ class ISFResult:
     by_size: dict                                   # packet size to uniform ISF
     raw: dict = field(repr=False)                   # (size, sign) to (phases, gamma)
     period: float = 0.0
-    reference: dict = field(default=None, repr=False)  # waveforms of the zero-charge run
+    drift: float = 0.0                              # largest drift in a reading window, of the shift
 
     @property
     def gamma_rms(self):
@@ -274,90 +357,170 @@ class ISFResult:
         return isf.dc_coefficient(self.gamma)
 
 
-def find_cycle(oscillator, stop, cycles=10, name="cycle"):
-    """Last rising crossing, period and peak amplitude of a settled run without packets."""
-    waves = run_deck(oscillator.deck(stop, title="settling run"), oscillator.folder / name, stop)
-    time, voltage = oscillator.observed(waves)
-    edges = waveform.last_cycles(time, voltage, cycles, oscillator.level)
-    amplitude = waveform.peak_amplitude(time, voltage, cycles=cycles, level=oscillator.level)
-    return edges[-1], (edges[-1] - edges[0]) / cycles, amplitude
+@dataclass
+class Start:
+    """The settled cycle that every packet run starts from, and the bounds of those runs."""
+    time: float                                     # end of the settling
+    anchor: float                                   # PWL point the packets' breakpoints chain from
+    end: float                                      # latest stop of a packet run
+    max_step: float                                 # largest step of the settling and packet runs
+    targets: dict                                   # name to (node, return node) of each source
+    waves: dict = field(repr=False)
+    first: float = 0.0                              # last rising crossing before time
+    period: float = 0.0
+    amplitude: float = 0.0
 
 
-def _packet_runs(oscillator, node, centres, charges, stop, name, return_node, reference_sources,
-                 reference=None):
-    """Reference and injected runs, one per charge set, run in parallel where allowed.
+def _anchor_sources(targets, anchor):
+    return "\n".join(f"ipacket{index} {return_node} {node} pwl(0 0 {anchor:.15e} 0)"
+                     for index, (node, return_node) in enumerate(targets.values()))
 
-    A reference run of an earlier call can be passed in. Its zero-charge
-    packets carry no current at any node, so it serves every node injected at
-    the same times.
+
+def settle(oscillator, targets, time, end, save=(), cycles=10, name="settle"):
+    """Run to time with a zero source for each target and measure the last cycles.
+
+    targets maps a name to the node and return node of its source. Each
+    source's PWL holds one point, the anchor, just after time, and every
+    packet PWL holds it too, so the packet runs share their breakpoints up to
+    there. end bounds the stop of every packet run.
     """
-    source = lambda values: packet_source("ipacket", node, centres, values, return_node=return_node)
-    jobs = []
-    if reference is None:
-        jobs.append((oscillator.deck(stop, source(0.0) if reference_sources else "", "isf reference"),
-                     oscillator.folder / name / "reference", stop))
-    for index, values in enumerate(charges):
-        jobs.append((oscillator.deck(stop, source(values), "isf injection"),
-                     oscillator.folder / name / f"run{index}", stop))
-    results = run_many(jobs, oscillator.workers)
-    if reference is not None:
-        results.insert(0, reference)
-
-    reference_time = results[0]["time"]
-    charge = []
-    for waves, values in zip(results[1:], charges):
-        check_breakpoints(reference_time, waves["time"], centres, oscillator.max_step)
-        charge.append(delivered_charge(waves["time"], centres, values))
-    return [oscillator.crossings(waves) for waves in results], charge, results[0]
+    anchor = time + 3 * oscillator.max_step
+    deck = build_deck(oscillator.header, oscillator.circuit, time, oscillator.max_step,
+                      list(dict.fromkeys([*oscillator.save, *save])), _anchor_sources(targets, anchor),
+                      "isf settling", initial=oscillator.initial)
+    folder = oscillator.folder / name
+    waves = run_deck(deck, folder, time, spiceinit=oscillator.spiceinit)
+    signal_time, voltage = oscillator.observed(waves)
+    edges = waveform.last_cycles(signal_time, voltage, cycles, oscillator.level)
+    amplitude = waveform.peak_amplitude(signal_time, voltage, cycles=cycles, level=oscillator.level)
+    return Start(time, anchor, end, oscillator.max_step, dict(targets), waves,
+                 edges[-1], (edges[-1] - edges[0]) / cycles, amplitude)
 
 
-def sequential_isf(oscillator, node, q_max, first_crossing, period, sizes=(0.005, 0.02),
-                   count=isf.SAMPLES, spacing=10, lead=3, return_node="0", name="sequential",
-                   reference_sources=True, tolerance=0.05, reference=None):
-    """ISF of one node from a run per packet size and sign, count packets each.
+def _sources(start, centres, margin, charges=None, packets=True):
+    """One packet source per target of the start, all at zero charge but the one given."""
+    if not packets:
+        return _anchor_sources(start.targets, start.anchor)
+    lines = []
+    for index, (node, return_node) in enumerate(start.targets.values()):
+        values = charges[1] if charges is not None and charges[0] == index else 0.0
+        lines.append(packet_source(f"ipacket{index}", node, centres, values, return_node=return_node,
+                                   margin=margin, anchor=start.anchor))
+    return "\n".join(lines)
+
+
+def _packet_runs(oscillator, start, centres, runs, stop, folder, reference_sources=True):
+    """Reference run and one injected run per (target index, charges), with their delivered charges.
+
+    Every run settles from the operating point exactly as the start did and
+    goes on to its packets. A run resumed from the saved state (snload) takes
+    the kit's resistors at their 27 C values, so away from 27 C it is another
+    circuit (the frequency moved by up to 2.7 % at ff_cold). The reference
+    carries the packets at zero charge, so it takes the same breakpoints and
+    steps as each injected run. Without reference sources it keeps only the
+    anchor.
+    """
+    folder = Path(folder)
+    fine, margin = oscillator.packet_step, oscillator.margin
+    if oscillator.max_step > fine and not margin > 0:
+        raise isf.ISFError("a run coarser than the packet step needs a margin of fine steps "
+                           "around its packets")
+    if oscillator.max_step != start.max_step:
+        raise isf.ISFError("the packet runs must take the largest step of the settling, "
+                           f"{start.max_step:.3e} s, not {oscillator.max_step:.3e} s")
+    if stop > start.end:
+        raise isf.ISFError(f"the packet runs would end at {stop:.6e} s, beyond the {start.end:.6e} s "
+                           "that the start allows")
+
+    def job(place, sources):
+        deck = oscillator.deck(stop, sources, "isf packets")
+        return lambda: run_deck(deck, place, stop, spiceinit=oscillator.spiceinit)
+
+    jobs = [job(folder / "reference", _sources(start, centres, margin, packets=reference_sources))]
+    jobs += [job(folder / f"run{index}", _sources(start, centres, margin, charges))
+             for index, charges in enumerate(runs)]
+    reference, *results = run_many(jobs, oscillator.workers)
+
+    delivered = []
+    for waves, (_, charges) in zip(results, runs):
+        check_breakpoints(reference["time"], waves["time"], centres, oscillator.max_step,
+                          margin=margin, step=fine)
+        check_same_steps(reference["time"], waves["time"], fine)
+        check_packet_steps(waves["time"], centres, fine, margin)
+        delivered.append(delivered_charge(waves["time"], centres, charges))
+    return reference, results, delivered
+
+
+def sequential_isfs(oscillator, start, q_max, names=None, sizes=(0.005, 0.02), count=isf.SAMPLES,
+                    spacing=10, lead=7, name="sequential", reference_sources=True, tolerance=0.05,
+                    drift=0.02):
+    """ISF of each named target of the start from a run per packet size and sign, count packets each.
 
     Packet k is centred at phase k/count of the cycle that starts lead + k *
-    spacing periods after first_crossing. The ISF is the mean over signs and
-    sizes, and the sizes (fractions of q_max) must agree within tolerance.
+    spacing periods after the start's last crossing. One reference run serves
+    every target. The ISF is the mean over signs and sizes, the sizes
+    (fractions of q_max) must agree within tolerance, and each shift must have
+    settled within drift.
     """
     if spacing < 10:
         raise isf.ISFError("packets must be at least ten cycles apart")
+    names = list(start.targets) if names is None else list(names)
     slots = np.arange(count)
-    centres = first_crossing + (lead + slots * spacing + slots / count) * period
-    stop = centres[-1] + spacing * period
+    centres = start.first + (lead + slots * spacing + slots / count) * start.period
+    stop = centres[-1] + spacing * start.period
 
-    charges = [sign * size * q_max for size in sizes for sign in (1.0, -1.0)]
-    (crossings, *runs), delivered, reference = _packet_runs(
-        oscillator, node, centres, charges, stop, name, return_node, reference_sources, reference)
+    indices = {target: list(start.targets).index(target) for target in names}
+    plan = [(target, size, sign) for target in names for size in sizes for sign in (1.0, -1.0)]
+    runs = [(indices[target], sign * size * q_max) for target, size, sign in plan]
+    reference, results, delivered = _packet_runs(oscillator, start, centres, runs, stop,
+                                                 oscillator.folder / name, reference_sources)
 
-    raw, by_size = {}, {}
-    for index, size in enumerate(sizes):
-        signed = []
-        for offset, sign in enumerate((1.0, -1.0)):
-            run = 2 * index + offset
-            phases, gamma = isf.measure(crossings, runs[run], centres, delivered[run], q_max, period)
+    # the reference's own period after the settling, because the cycle may have been found at another step
+    crossings = oscillator.crossings(reference)
+    settled = crossings[crossings > start.time]
+    period = (settled[-1] - settled[0]) / (settled.size - 1)
+
+    found = {}
+    for target in names:
+        raw, signed, drifts = {}, {}, []
+        for (planned, size, sign), waves, charge in zip(plan, results, delivered):
+            if planned != target:
+                continue
+            perturbed = oscillator.crossings(waves)
+            phases, gamma = isf.measure(crossings, perturbed, centres, charge, q_max, period,
+                                        drift=drift)
+            shifts, moves = isf.window_offsets(crossings, perturbed, centres, period)
+            drifts.append(isf.drift_ratios(shifts, moves).max())
             raw[size, sign] = phases, gamma
-            signed.append(isf.uniform(phases, gamma, count))
-        by_size[size] = isf.combine_signs(*signed)
+            signed[size, sign] = isf.uniform(phases, gamma, count)
+        by_size = {size: isf.combine_signs(signed[size, 1.0], signed[size, -1.0]) for size in sizes}
+        for size in sizes[1:]:
+            isf.check_agreement(by_size[sizes[0]], by_size[size], tolerance)
+        gamma = np.mean([by_size[size] for size in sizes], axis=0)
+        found[target] = ISFResult(gamma, by_size, raw, period, float(max(drifts)))
+    return found
 
-    for size in sizes[1:]:
-        isf.check_agreement(by_size[sizes[0]], by_size[size], tolerance)
-    gamma = np.mean([by_size[size] for size in sizes], axis=0)
-    return ISFResult(gamma, by_size, raw, period, reference)
+
+def sequential_isf(oscillator, start, target, q_max, name="sequential", **options):
+    """ISF of one target of the start by sequential_isfs."""
+    return sequential_isfs(oscillator, start, q_max, [target], name=name, **options)[target]
 
 
-def single_packet_isf(oscillator, node, q_max, first_crossing, period, slots, size=0.005,
-                      count=isf.SAMPLES, spacing=10, lead=3, return_node="0", name="single"):
+def single_packet_isf(oscillator, start, target, q_max, slots, size=0.005, count=isf.SAMPLES,
+                      spacing=10, lead=7, name="single", drift=0.02):
     """Phases and ISF values from one run per packet, for the given slots of count."""
+    index = list(start.targets).index(target)
     phases, values = [], []
     for slot in slots:
-        centre = first_crossing + (lead + slot / count) * period
-        stop = centre + spacing * period
-        (reference, *runs), delivered, _ = _packet_runs(oscillator, node, [centre],
-                                                     [size * q_max, -size * q_max], stop,
-                                                     f"{name}/slot{slot}", return_node, True)
-        signed = [isf.measure(reference, run, [centre], charge, q_max, period)
-                  for run, charge in zip(runs, delivered)]
+        centre = np.array([start.first + (lead + slot / count) * start.period])
+        stop = centre[0] + spacing * start.period
+        runs = [(index, size * q_max), (index, -size * q_max)]
+        reference, results, delivered = _packet_runs(oscillator, start, centre, runs, stop,
+                                                     oscillator.folder / name / f"slot{slot}")
+        crossings = oscillator.crossings(reference)
+        signed = [isf.measure(crossings, oscillator.crossings(waves), centre, charge, q_max,
+                              start.period, drift=drift)
+                  for waves, charge in zip(results, delivered)]
         phases.append(signed[0][0][0])
         values.append(isf.combine_signs(signed[0][1], signed[1][1])[0])
     return np.array(phases), np.array(values)

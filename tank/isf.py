@@ -28,14 +28,14 @@ def _packet_phase(crossings, start, centre, period):
     return (2 * np.pi * (centre - earlier[-1]) / period) % (2 * np.pi)
 
 
-def phase_shifts(reference, perturbed, centres, period, half_width=5e-12, window=4, settle=5):
-    """Phase shift in radians caused by each packet of a sequence.
+def window_offsets(reference, perturbed, centres, period, half_width=5e-12, window=4, settle=5):
+    """Change of the offset against the reference at each packet, and its move across the window.
 
-    The offset against the reference is averaged over the last `window`
-    crossings before the next packet (or before the end of the run), and each
-    packet is credited with the change of that offset. The window must start
-    at least `settle` crossings after the packet, so the amplitude
-    disturbance has died out.
+    The offset is the delay of the perturbed crossings against the reference
+    ones, averaged over the last `window` crossings before the next packet (or
+    before the end of the run). The window must start at least `settle`
+    crossings after the packet, so the amplitude disturbance has died out.
+    Both results are in seconds, one per packet.
     """
     reference = np.asarray(reference, dtype=float)
     perturbed = np.asarray(perturbed, dtype=float)
@@ -58,20 +58,64 @@ def phase_shifts(reference, perturbed, centres, period, half_width=5e-12, window
         raise ISFError(f"fewer than {window} crossings before the first packet")
     previous = delay(first).mean()
 
-    shifts = []
+    shifts, moves = [], []
     for centre, end in zip(centres, ends):
         later = np.nonzero((perturbed > centre + half_width) & (perturbed < end))[0]
         if later.size < settle + window:
             raise ISFError(f"packet at {centre:.6e} s is followed by {later.size} crossings, "
                            f"{settle + window} are needed")
-        current = delay(later[-window:]).mean()
-        shifts.append(-2 * np.pi * (current - previous) / period)
-        previous = current
-    return np.array(shifts)
+        delays = delay(later[-window:])
+        shifts.append(delays.mean() - previous)
+        moves.append(delays[-1] - delays[0])
+        previous = delays.mean()
+    return np.array(shifts), np.array(moves)
+
+
+def drift_ratios(shifts, moves):
+    """Move of the offset across each reading window as a fraction of the shift.
+
+    A packet near a zero of the ISF has almost no shift of its own while the
+    tails of the packets before it still move the offset, so a shift smaller
+    than the rms shift of the sequence is counted as the rms shift.
+    """
+    shifts = np.asarray(shifts, dtype=float)
+    moves = np.asarray(moves, dtype=float)
+    if shifts.shape != moves.shape or shifts.ndim != 1 or shifts.size == 0:
+        raise ISFError("one drift is needed for each shift")
+    if not np.all(np.isfinite(shifts)) or not np.all(np.isfinite(moves)):
+        raise ISFError("shifts and drifts must be finite")
+    scale = np.maximum(np.abs(shifts), np.sqrt(np.mean(shifts ** 2)))
+    if not np.all(scale > 0):
+        raise ISFError("the packets shifted nothing")
+    return np.abs(moves) / scale
+
+
+def check_settled(shifts, moves, drift=0.02):
+    """Raise unless every reading window moved by at most drift of the shift."""
+    ratio = drift_ratios(shifts, moves)
+    worst = int(np.argmax(ratio))
+    if not ratio[worst] <= drift:
+        raise ISFError(f"the delay still drifts across the reading window at "
+                       f"{int(np.sum(ratio > drift))} of {ratio.size} packets, by up to "
+                       f"{ratio[worst]:.1%} of the shift at packet {worst}, more than {drift:.0%}")
+    return float(ratio[worst])
+
+
+def phase_shifts(reference, perturbed, centres, period, half_width=5e-12, window=4, settle=5,
+                 drift=0.02):
+    """Phase shift in radians caused by each packet of a sequence.
+
+    Each packet is credited with the change of the offset at its window (see
+    window_offsets), and only once that offset has stopped moving (see
+    check_settled).
+    """
+    shifts, moves = window_offsets(reference, perturbed, centres, period, half_width, window, settle)
+    check_settled(shifts, moves, drift)
+    return -2 * np.pi * shifts / period
 
 
 def measure(reference, perturbed, centres, charges, q_max, period, phase_crossings=None,
-            half_width=5e-12, window=4, settle=5):
+            half_width=5e-12, window=4, settle=5, drift=0.02):
     """Phases and ISF values of a packet sequence.
 
     reference and perturbed are the crossing times of the observed signal in
@@ -99,7 +143,7 @@ def measure(reference, perturbed, centres, charges, q_max, period, phase_crossin
         phase_crossings = perturbed
     phase_crossings = np.asarray(phase_crossings, dtype=float)
 
-    shifts = phase_shifts(reference, perturbed, centres, period, half_width, window, settle)
+    shifts = phase_shifts(reference, perturbed, centres, period, half_width, window, settle, drift)
     phases = np.array([_packet_phase(phase_crossings, centre - half_width, centre, period)
                        for centre in centres])
     return phases, shifts * q_max / charges

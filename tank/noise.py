@@ -88,24 +88,84 @@ def cyclostationary_phase_noise_eq21(weighted_densities, q_max, offset):
     return phase_noise_eq21(1.0, q_max, effective_density(weighted_densities), offset)
 
 
-def cyclostationary_flicker(gamma, flicker_densities, q_max, offset):
-    """1/f^3 term of one flicker source whose density follows the cycle.
+# CORRELATED NODE CURRENTS
+# A node current is described by its own density ("p") and two node currents by the density of
+# their difference ("pt" for p minus t), which is what .noise between two sensing nodes gives.
+# Their cross-spectrum is then (S_p + S_t - S_pt) / 2.
 
-    The effective dc coefficient is twice the mean of Gamma times the noise
-    amplitude, so gamma keeps its sign here and the densities are those of the
-    source alone at each phase and at the offset frequency.
+def weighted_density(weights, spectra):
+    """One-sided density of sum_i w_i i_i, that is sum_ij w_i w_j S_ij, at each phase.
+
+    weights maps node keys to a weight, one for all phases or one per phase.
+    spectra maps each node key to the density of its current and each pair of
+    keys, in the order of weights, to the density of their difference, one
+    value per phase.
     """
-    gamma = np.asarray(gamma, dtype=float)
-    densities = np.asarray(flicker_densities, dtype=float)
-    if gamma.shape != densities.shape or gamma.ndim != 1:
-        raise ValueError("gamma and flicker densities must be given at the same phases")
-    if np.any(densities < 0):
-        raise ValueError("flicker densities must not be negative")
-    c0_amplitude = 2 * np.mean(gamma * np.sqrt(densities))
-    return flicker_phase_noise(c0_amplitude, q_max, 1.0, offset)
+    keys = list(weights)
+    pairs = [first + second for index, first in enumerate(keys) for second in keys[index + 1:]]
+    missing = [key for key in keys + pairs if key not in spectra]
+    if not keys or missing:
+        raise ValueError(f"spectra lack {missing or 'every node'}")
+    densities = {key: np.asarray(spectra[key], dtype=float) for key in keys + pairs}
+    shape = densities[keys[0]].shape
+    if len(shape) != 1 or any(value.shape != shape for value in densities.values()):
+        raise ValueError("every density must be given at the same phases")
+    if any(np.any(~np.isfinite(value)) for value in densities.values()):
+        raise ValueError("densities must be finite")
+    gains = {key: np.broadcast_to(np.asarray(weights[key], dtype=float), shape) for key in keys}
+    if any(np.any(~np.isfinite(gain)) for gain in gains.values()):
+        raise ValueError("weights must be finite")
+
+    total = sum(gains[key] ** 2 * densities[key] for key in keys)
+    for index, first in enumerate(keys):
+        for second in keys[index + 1:]:
+            cross = 0.5 * (densities[first] + densities[second] - densities[first + second])
+            total = total + 2 * gains[first] * gains[second] * cross
+    scale = sum(np.abs(gains[key] ** 2 * densities[key]) for key in keys)
+    if np.any(total < -1e-3 * np.max(scale)):
+        raise ValueError("the weighted density is negative, so the cross-spectra are inconsistent")
+    return np.maximum(total, 0.0)
+
+
+def correlated_flicker(dc_terms, spectra, q_max, offset):
+    """1/f^3 term in dBc/Hz of slow node currents that may be correlated.
+
+    dc_terms maps each node key to the c0 of that node's ISF, and spectra
+    holds the densities of the slow currents at the offset at each phase, as
+    weighted_density takes them. The slow density sum_ij c0_i c0_j S_ij is
+    averaged over the phases and enters as the device density of
+    flicker_phase_noise.
+    """
+    density = effective_density(weighted_density(dc_terms, spectra))
+    return flicker_phase_noise(1.0, q_max, density, offset)
+
+
+def excess_flicker(dc_terms, slow, white, q_max, offset):
+    """1/f^3 term in dBc/Hz of the slow node currents beyond their white level, or None.
+
+    The white term already weights the carrier densities by the whole ISF, its
+    dc term included, so only what the offset holds beyond them is added. Both
+    sets of spectra are weighted by the dc terms with their cross-spectra, and
+    the difference is taken after the phase average, because the difference of
+    two spectral matrices need not be one. None means that the offset holds no
+    more than the carrier.
+    """
+    excess = (effective_density(weighted_density(dc_terms, slow))
+              - effective_density(weighted_density(dc_terms, white)))
+    if excess <= 0:
+        return None
+    return flicker_phase_noise(1.0, q_max, excess, offset)
 
 
 # FREQUENCY MODULATION
+
+def common_mode_density(single, difference):
+    """Density of (a + b) / 2 for two symmetric nodes, from the density of a and of a - b."""
+    density = single - difference / 4
+    if not np.isfinite(density) or density < -1e-6 * single:
+        raise ValueError(f"densities {single} and {difference} of a symmetric pair are inconsistent")
+    return max(float(density), 0.0)
+
 
 def fm_phase_noise(sensitivity, voltage_density, offset):
     """Phase noise in dBc/Hz of a slow voltage noise at a node, K^2 S_v / (2 fm^2).

@@ -27,11 +27,21 @@ def checked(time, voltage):
     return time, voltage
 
 
-def crossings(time, voltage, level=0.0, edge="rising"):
-    """Times at which the voltage passes the level, by linear interpolation."""
+def crossings(time, voltage, level=0.0, edge="rising", order=1):
+    """Times at which the voltage passes the level.
+
+    order 1 interpolates linearly between the two points around a crossing.
+    order 3 takes the root of the cubic through the two points before and the
+    two after, which stays within a fraction of a femtosecond at 80 points a
+    cycle where the linear estimate is off by several. The first and last
+    intervals, and any crossing whose cubic root falls outside its interval,
+    keep the linear estimate.
+    """
     time, voltage = checked(time, voltage)
     if edge not in EDGES:
         raise WaveformError(f"edge must be one of {EDGES}, not {edge!r}")
+    if order not in (1, 3):
+        raise WaveformError(f"interpolation order must be 1 or 3, not {order!r}")
 
     offset = voltage - level
     if edge == "rising":
@@ -40,8 +50,27 @@ def crossings(time, voltage, level=0.0, edge="rising"):
         found = np.nonzero((offset[:-1] > 0) & (offset[1:] <= 0))[0]
 
     before, after = offset[found], offset[found + 1]
+    step = time[found + 1] - time[found]
     fraction = before / (before - after)
-    return time[found] + fraction * (time[found + 1] - time[found])
+    linear = time[found] + fraction * step
+    if order == 1:
+        return linear
+
+    inner = np.nonzero((found >= 1) & (found + 2 < time.size))[0]
+    index = found[inner]
+    stencil = index[:, None] + np.arange(-1, 3)
+    abscissa = (time[stencil] - time[index][:, None]) / step[inner][:, None]
+    coefficients = np.linalg.solve(abscissa[:, :, None] ** np.arange(4), offset[stencil][:, :, None])[:, :, 0]
+    root = fraction[inner]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        for _ in range(8):
+            value = np.sum(coefficients * root[:, None] ** np.arange(4), axis=1)
+            slope = np.sum(coefficients[:, 1:] * np.arange(1, 4) * root[:, None] ** np.arange(3), axis=1)
+            root = root - value / slope
+    inside = np.isfinite(root) & (root >= 0) & (root <= 1)
+    cubic = linear.copy()
+    cubic[inner[inside]] = time[index[inside]] + root[inside] * step[inner[inside]]
+    return cubic
 
 
 def last_cycles(time, voltage, cycles, level=0.0, edge="rising"):
@@ -96,3 +125,21 @@ def duty_cycle(time, voltage, cycles=10, level=0.0):
             raise WaveformError(f"cycle starting at {start:.6e} s has {inside.size} falling crossings")
         high += inside[0] - start
     return high / (rising[-1] - rising[0])
+
+
+def cycle_mean(time, voltage, reference):
+    """Time average of voltage over the whole cycles of reference that the record holds.
+
+    The cycles run from the first to the last rising zero crossing of reference, so a ripple at
+    its frequency and harmonics averages out however long the record is.
+    """
+    time, voltage = checked(time, voltage)
+    _, reference = checked(time, reference)
+    edges = crossings(time, reference)
+    if edges.size < 2:
+        raise WaveformError(f"the reference has {edges.size} rising crossings, so no whole cycle")
+    start, stop = edges[0], edges[-1]
+    inside = (time > start) & (time < stop)
+    span = np.concatenate([[start], time[inside], [stop]])
+    values = np.concatenate([[np.interp(start, time, voltage)], voltage[inside], [np.interp(stop, time, voltage)]])
+    return float(np.sum(np.diff(span) * (values[1:] + values[:-1]) / 2) / (stop - start))

@@ -83,8 +83,12 @@ def test_agreement_check():
 
 # PHASE SHIFTS FROM CROSSINGS
 
-def synthetic_runs(truth, charge, spacing=10, count=32, lead=5):
-    """Crossings of an ideal oscillator whose phase steps by truth(x) q / q_max at each packet."""
+def synthetic_runs(truth, charge, spacing=10, count=32, lead=5, lag=0.0, ratio=0.5):
+    """Crossings of an ideal oscillator whose phase steps by truth(x) q / q_max at each packet.
+
+    With a lag, the part lag of each step comes in late, shrinking by ratio
+    at every crossing after the packet.
+    """
     cycles = lead + spacing * count + spacing
     reference = np.arange(cycles) * PERIOD
     centres = (lead + np.arange(count) * spacing + np.arange(count) / count + 0.01) * PERIOD
@@ -93,7 +97,9 @@ def synthetic_runs(truth, charge, spacing=10, count=32, lead=5):
         earlier = perturbed[perturbed < centre - 5e-12][-1]
         phase = 2 * np.pi * (centre - earlier) / PERIOD
         shift = truth(phase) * charge / Q_MAX
-        perturbed[reference > centre] -= shift / (2 * np.pi) * PERIOD
+        after = reference > centre
+        built = 1 - lag * ratio ** np.cumsum(after)[after]
+        perturbed[after] -= shift / (2 * np.pi) * PERIOD * built
     return reference, perturbed, centres
 
 
@@ -134,3 +140,64 @@ def test_unmatched_runs_fail():
     reference = np.arange(60) * PERIOD
     with pytest.raises(ISFError, match="quarter period"):
         isf.phase_shifts(reference, reference + 0.4 * PERIOD, [20.5 * PERIOD], PERIOD)
+
+
+# SETTLED SHIFTS
+
+def test_drift_ratios():
+    shifts = np.array([1.0, -2.0, 0.01, 0.5])
+    moves = np.array([0.01, 0.03, -0.02, 0.01])
+    rms = np.sqrt(np.mean(shifts ** 2))
+    assert isf.drift_ratios(shifts, moves) == pytest.approx([0.01 / rms, 0.015, 0.02 / rms, 0.01 / rms])
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_drift_limit(sign):
+    shifts = sign * np.array([1.0, 1.0, 1.0, 1.0])
+    assert isf.check_settled(shifts, sign * np.array([0.0, 0.019, 0.0, 0.0])) == pytest.approx(0.019)
+    assert isf.check_settled(shifts, -sign * np.array([0.0, 0.019, 0.0, 0.0])) == pytest.approx(0.019)
+    for moves in ([0.0, 0.021, 0.0, 0.0], [0.0, 0.0, 0.0, -0.021]):
+        with pytest.raises(ISFError, match="drifts"):
+            isf.check_settled(shifts, sign * np.array(moves))
+
+
+def test_drift_of_a_small_shift_counts_the_rms_shift():
+    shifts = np.array([1.0, -1.0, 0.001, 1.0])
+    isf.check_settled(shifts, [0.0, 0.0, 0.017, 0.0])
+    with pytest.raises(ISFError, match="at packet 2"):
+        isf.check_settled(shifts, [0.0, 0.0, 0.019, 0.0])
+
+
+@pytest.mark.parametrize("fault", ["length", "nan", "empty", "no shift"])
+def test_bad_drift_inputs_fail(fault):
+    shifts, moves = np.ones(4), np.zeros(4)
+    if fault == "length":
+        moves = np.zeros(3)
+    elif fault == "nan":
+        moves[1] = np.nan
+    elif fault == "empty":
+        shifts, moves = np.zeros(0), np.zeros(0)
+    elif fault == "no shift":
+        shifts = np.zeros(4)
+    with pytest.raises(ISFError):
+        isf.check_settled(shifts, moves)
+
+
+def test_window_offsets_of_a_late_shift():
+    # a tenth of each step comes in late, halving at every crossing, and the window holds
+    # crossings 7 to 10 after each packet but the last
+    reference, perturbed, centres = synthetic_runs(np.cos, 0.02 * Q_MAX, lag=0.1, ratio=0.5)
+    shifts, moves = isf.window_offsets(reference, perturbed, centres, PERIOD)
+    phases, _ = isf.measure(reference, perturbed, centres, 0.02 * Q_MAX, Q_MAX, PERIOD)
+    steps = -np.cos(phases) * 0.02 / (2 * np.pi) * PERIOD
+    late = 0.1 * (0.5 ** 7 - 0.5 ** 10)
+    assert moves[:-1] == pytest.approx(steps[:-1] * late, rel=0.01, abs=0)
+    assert isf.drift_ratios(shifts, moves).max() == pytest.approx(late, rel=0.05)
+
+
+def test_unsettled_sequence_fails():
+    settled = synthetic_runs(np.cos, 0.02 * Q_MAX, lag=0.1, ratio=0.5)
+    isf.measure(*settled, 0.02 * Q_MAX, Q_MAX, PERIOD)
+    slow = synthetic_runs(np.cos, 0.02 * Q_MAX, lag=0.5, ratio=0.8)
+    with pytest.raises(ISFError, match="drifts"):
+        isf.measure(*slow, 0.02 * Q_MAX, Q_MAX, PERIOD)
