@@ -502,3 +502,25 @@ Known answers that could not fail
 - Seen: assertions on 1e-14 C charges and 1e-22 A^2/Hz densities passed with the sign flipped.
 - Cause: ``pytest.approx`` adds an absolute tolerance of 1e-12 by default.
 - Fix: ``abs=0`` on such assertions.
+
+Crossings outside the locked corners
+------------------------------------
+
+The shortest benches of every block (``vco`` for the core, buffer and bank, ``startup`` for the
+bias and tail, ``cv`` for the varactor) were run once by ``make crossings``
+(``signoff/extra/crossings.toml``, schematic) at five crossings that the specification's ranges
+allow: ss at -40 C with low resistors and capacitors, ss at 125 C with low passives, ff at
+125 C and 1.62 V, ff at -40 C with high passives, and ss at -40 C and 1.98 V. No block stopped
+working:
+
+- gm_rp 2.67 to 4.30, t90 6.6 to 10.3 ns, supply current 3.62 to 4.71 mA, buffered swing 103 to
+  108 % and duty 50.7 to 51.5 %;
+- tail headroom at least 0.392 V (ss at -40 C, low passives), filter noise -11.1 to -12.2 dB,
+  settling after a supply ramp 240 to 286 ns and after a late reference 141 to 199 ns, kicks
+  within 6.6 %;
+- gates settled within 0.28 mV (tail) and 0.08 mV (varactor).
+
+The frequency at code 100 and vtune = vdd/2 fell to 2.288 GHz with ff transistors and high
+passives. That setting is held to 2.3 to 2.6 GHz at tt only, and the band plan covers the range
+through the other codes, so it is recorded here and not kept as a row. The tuning range itself
+(``tune``) was not run at the crossings.

@@ -24,7 +24,7 @@ def curves(corner):
         found.setdefault(int(code), []).append((float(vtune), float(frequency)))
     if len(found) != 8 or any(len(points) < 9 for points in found.values()):
         raise SystemExit(f"tune log of {corner} does not hold nine vtune points of all eight codes")
-    return {code: np.array(sorted(points)) for code, points in found.items()}
+    return {code: np.array(sorted(found[code])) for code in sorted(found)}
 
 
 def bands(corners=("tt", "ss_hot", "ff_cold")):

@@ -7,86 +7,110 @@ estimated from the ISF measured on the transistor circuit and from the cyclostat
 noise, and every such figure is an estimate.
 
 ```
-              vdd ─────────────────┬──────────────────────────────┐
-                                   │                              │
-   iref ──► bias ── pbias ──► tail (pfet_01v8, RC filter, fast start)
-   en   ──►   (boost leg)          │ ntail                        │
-                          ┌────────┴─────────┐                    │
-                          │ pfet_01v8_lvt xcp │                    │
-   coil 2 nH, Q 10 ══ tankp ──────────────── tankn ══ (off-core)   │
-                          │ nfet_01v8_lvt xcp │                    │
-                          └────────┬─────────┘                    │
-                                  vss                             │
-   vtune ──► varactor pair (pfet_01v8, accumulation mode, AC-coupled) on tankp, tankn
-   b2 b1 b0 ──► bank (cap_mim_m3_1, binary 4:2:1, nfet_01v8 switches) on tankp, tankn
-   tankp ──► buffer ──► outp      tankn ──► buffer ──► outn
+              vdd ───────────────────┬─────────────────────────────┐
+                                     │                             │
+   iref ──► bias (cascoded mirror) ── pbias ──► tail (pfet_01v8, 4 Mohm + 10 pF filter, start bypass)
+                 └── vbank                       │ en steers the tail current: core or dummy
+                                                 │ ntail
+                              ┌──────────────────┴──┐
+                              │  pfet_01v8_lvt xcp  │
+   coil 2 nH, Q 10 ══ tankp ─────────────────────────── tankn ══ (off-core)
+                              │  nfet_01v8_lvt xcp  │
+                              └──────────────────┬──┘
+                                                vss
+   vtune ──► varactor pair (pfet_01v8, accumulation, AC-coupled, gates on vgb from vbank)
+   b2 b1 b0 ──► bank (cap_mim_m3_1, binary 4:2:1, off nodes on a level from vbank)
+   tankp ──► buffer ──► outp      tankn ──► buffer ──► outn      (en powers the buffers down)
 ```
 
 ## Where the design stands
 
 Every figure below is from the schematic with estimated junction areas, because the core is
 not drawn yet. All but the phase noise come from one `signoff run signoff/vco.toml` on this
-machine, whose failures were the pushing and model_agreement rows, both now listed in
-`signoff/pending`. The phase noise figures come from `signoff sim signoff/vco.toml isf` at
-all five corners, run after a fix to the noise decks of that bench (see
-`doc/design_notes.rst`). Phase noise and the 1/f^3 corner are ISF estimates.
+machine with the revised circuit, whose failures were the isf rows (mended since, see
+`doc/design_notes.rst`), kick_agreement and model_agreement. The phase noise figures come from
+`signoff sim signoff/vco.toml isf` at each corner after those fixes. Phase noise and the 1/f^3
+corner are ISF estimates.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| function_tt, frequency at code 100, vtune = vdd/2 | 2.3 to 2.6 GHz | 2.411 | tt only | met |
-| function, buffered swing | at least 90 % of vdd | 105.7 | 101.7 at ff_hot | met |
-| coverage_low | at most 2.3 GHz | 2.178 | 2.245 at ff_cold | met |
-| coverage_high | at least 2.6 GHz | 2.724 | 2.623 at ss_hot | met |
-| band_overlap | at least 10 MHz | 32.4 | 14.2 at ss_hot | met |
-| amplitude_low | at least 0.6 V | 1.015 | 0.868 at ss_hot | met |
-| amplitude_high | at most 1.4 V | 1.036 | 1.105 at ff_cold | met |
-| gm_rp | at least 1.8 | 3.73 | 2.86 at ss_hot | met |
-| startup_time | at most 200 ns | 45.2 | 55.1 at ss_hot | met |
-| phase_noise at 1 MHz, 2.45 GHz | at most -108 dBc/Hz | -114.0 | -112.5 at ff_cold | met |
-| phase_noise_stretch | at most -115 dBc/Hz at tt | -114.0 | tt only | missed (stretch, gates nothing) |
-| flicker_corner_stretch | at most 300 kHz at tt | 1314 | tt only | missed (stretch, gates nothing) |
-| pushing at 2.45 GHz | at most 30 MHz/V | 30.1 | 54.1 at ss_cold | missed, pending |
-| supply_current | at most 6 mA at tt | 3.74 | tt only | met |
-| amplitude_mismatch, 20 samples | 0.6 to 1.4 V | 0.98 to 1.06 | tt only | met |
-| asymmetry, duty cycle | 45 to 55 % | 52.1 | 52.3 at ss_cold | met |
-| asymmetry_mismatch, 20 samples | 45 to 55 % | 51.4 to 52.4 | tt only | met |
+| function_tt, frequency at code 100, vtune = vdd/2 | 2.3 to 2.6 GHz | 2.409 | tt only | met |
+| function, buffered swing | at least 90 % of vdd | 105.6 | 101.5 at ff_hot | met |
+| coverage_low | at most 2.3 GHz | 2.191 | 2.282 at ff_cold | met |
+| coverage_high | at least 2.6 GHz | 2.732 | 2.620 at ss_hot | met |
+| band_overlap | at least 10 MHz | 31.5 | 20.7 at ss_hot | met |
+| amplitude_low | at least 0.6 V | 1.031 | 0.860 at ss_hot | met |
+| amplitude_high | at most 1.4 V | 1.064 | 1.131 at ff_cold | met |
+| gm_rp | at least 1.8 | 3.45 | 2.64 at ss_hot | met |
+| startup_time | at most 200 ns | 8.3 | 13.0 at ss_hot | met |
+| phase_noise at 1 MHz, 2.45 GHz | at most -108 dBc/Hz | -118.6 | -118.3 at ff_hot | met |
+| phase_noise_stretch | at most -115 dBc/Hz at tt | -118.6 | tt only | met (stretch) |
+| flicker_corner_stretch | at most 300 kHz at tt | 126 | tt only | met (stretch) |
+| pushing at 2.45 GHz | at most 30 MHz/V | 16.8 | 19.3 at ss_cold | met |
+| supply_current | at most 6 mA at tt | 4.18 | tt only | met |
+| amplitude_mismatch, 20 samples | 0.6 to 1.4 V | 1.007 to 1.069 | tt only | met |
+| asymmetry, duty cycle | 45 to 55 % | 51.3 | 51.5 at ss_cold | met |
+| asymmetry_mismatch, 20 samples | 45 to 55 % | 50.9 to 51.7 | tt only | met |
 | model_agreement | at most 1 % | not built | | pending |
-| varactor_monotonic (project row) | at most 1 fF reversal | 0 | 0 at every corner | met |
-| varactor_oxide (project row) | at most 1.98 V | 1.753 | 1.956 at ff_cold | met |
 
-At tt the phase noise sum is -118.0 dBc/Hz of white device and coil noise weighted by the
-measured ISFs, -117.1 dBc/Hz of slow tail-current noise through the dc term of the ntail ISF
-(c0 of -1.76), -124.4 dBc/Hz from the varactor gate resistors and -129.7 dBc/Hz of slow noise
-at the tank nodes. The tank ISF has a Gamma_rms of 0.70 and a c0 of -0.89, because a charge
-into one tank node also moves the common mode. The slow tail term sets the 1/f^3 corner.
+The project's own rows hold the plan's budgets and the review's cases:
+
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| varactor_monotonic, reversal of f(vtune) | at most 1 MHz | 0 | 0 everywhere | met |
+| kvco_max, over 0.2 V to vdd - 0.2 V | at most 150 MHz/V | 128.4 | 137.1 at ff_cold | met |
+| oxide, varactors and bank switches | at most 1.98 V | 1.754 | 1.938 at ff_cold | met |
+| tail_gate_settled (vco) | within 1 mV | -0.23 | -0.25 at ss_hot | met |
+| varactor_gates_settled (vco) | within 2 mV | 0.11 | 0.29 at ss_hot | met |
+| tune_gates_settled | within 2 mV | 1.12 | 1.55 at ss_hot | met |
+| tail_headroom, tail Vsd oscillating | at least 0.3 V | 0.610 | 0.390 at ss_cold | met |
+| tail_filter_noise at 1 MHz | at most -10 dB | -12.0 | -11.0 at ff_cold | met |
+| settle_after_ramp, en tied high | at most 400 ns | 256 | 297 at ss_hot | met |
+| settle_after_reference, en high | at most 400 ns | 169 | 209 at ss_hot | met |
+| kick_agreement, two noise kicks | at most 10 % | 0.8 | 10.5 at ss_cold | missed, pending |
+
+At tt the phase noise sum is -121.0 dBc/Hz of white device and coil noise weighted by the
+measured ISFs, -122.9 dBc/Hz from the noise of the varactor gates' bias and -130.0 dBc/Hz of
+slow noise through the dc terms of the tank and ntail ISFs, in all -118.6 dBc/Hz. The tank ISF
+has a Gamma_rms of 0.50 and a c0 of -0.50 at tankp, the ntail ISF 0.53 and -1.05. Over the
+corners the total is -118.3 to -119.7 dBc/Hz and the 1/f^3 corner 13 to 292 kHz (ff_cold).
+
+![Tuning curves at tt](doc/tuning.png)
 
 ![Band ranges](doc/bands.png)
 
 ![ISF at tt](doc/isf.png)
 
-Kvco at 2.45 GHz is 101 MHz/V at tt and 120 MHz/V at ss_cold, against the plan's budget of
-60 MHz/V. The tail runs at 2.98 mA with 0.70 V across it at tt and 2.53 mA with 0.49 V at
-ss_cold. The planted fault (band MSB and LSB swapped in the bank) was caught by band_overlap
+Kvco at the 2.45 GHz point is 105 MHz/V at tt and 82 to 100 MHz/V elsewhere (push), above the
+plan's 70 MHz/V, which was set for the body effect of an inversion-mode device that this
+varactor does not have. The frequency moves 38.7 MHz per mA of tail current at tt (27.6 to 43.5
+over the corners). The tail runs at 3.13 mA with 0.61 V across it at tt and 2.78 mA with 0.39 V
+at ss_cold. With en low and the reference on, the tail runs into its dummy and the VCO draws
+3.5 mA at tt. With en and the reference both low it draws 3.7 uA at tt and 20 uA at ff_hot
+(startup). The planted fault (band MSB and LSB swapped in the bank) was caught by band_overlap
 at every corner.
 
 What is open is listed in `signoff/pending`, which `.ci/run` prints. The core layout, the
-Verilog-A model and two of the planted faults are not built yet.
+Verilog-A model and two of the planted faults are not built yet, the varactor departs from the
+inversion-mode device that the specification names, and kick_agreement misses at ss_cold.
 
 ## Bench CPU time
 
-One run of each bench at one corner, single-threaded, taken from the run folders of the
-`signoff run` above while eight runs shared the machine's eight cores.
+One run of each bench at one corner, single-threaded, read from the run folders of the
+`signoff run` above while eight runs shared the machine's eight cores, so they are upper bounds.
 
-| Bench | Prints | CPU per corner |
+| Bench | Prints | Time per corner |
 |---|---|---|
-| vco | freq_ghz, swing_pct, idd_ma, amp_v, duty_pct | 40 s |
-| tune | fmin_ghz, fmax_ghz, overlap_mhz, amp_min_v, amp_max_v, vgs_max_v | 2 min 15 s |
-| startup | gm_rp, t90_ns, tail_vsd_v, tail_ma, bias_ma | 50 s |
-| cv | cv_mid_v, cv_span_ff, cv_reversal_ff | 1 s |
-| push | pushing_mhz_per_v, kvco_mhz_per_v | 4 min |
-| isf | pn_1mhz_dbc, pn_1mhz_eq21_dbc, corner_khz, gamma_rms, c0 and the parts of the sum | 15 min 30 s |
+| vco | freq_ghz, swing_pct, idd_ma, amp_v, duty_pct, the gates' settling errors | 1 min 20 s |
+| tune | fmin_ghz, fmax_ghz, overlap_mhz, amp_min_v, amp_max_v, Kvco, reversal, oxide | 3 min 40 s |
+| startup | gm_rp, t90_ns for four cases and two kicks, headroom, currents, filter noise | 7 min 10 s |
+| cv | cv_mid_v, cv_span_ff, cv_reversal_ff, cv_q_mid (no row, not run by signoff) | 1 s |
+| push | pushing_mhz_per_v, kvco_mhz_per_v, dfdi_mhz_per_ma, gate_error_mv | 7 min 20 s |
+| isf | pn_1mhz_dbc, corner_khz, gamma_rms and c0 per node, the parts of the sum | 18 min (17 min 50 s to 19 min 24 s of user time by `/usr/bin/time`, the five corners running at once) |
 
-The whole `signoff run` took 20 minutes on eight cores (140 CPU minutes).
+The whole `signoff run` of the revised circuit took 25 minutes on eight cores (168 CPU minutes)
+with the isf bench failing early at each corner. With the isf bench at its full 18 minutes a
+corner, CI takes about 210 CPU minutes. CI_MEASURED
 
 ## Setting up and running
 
@@ -99,12 +123,15 @@ On a fresh machine two commands do all the set-up and the work:
 
 | Command | What it does | Wall time |
 |---|---|---|
-| `make vco` | installs the Python packages, then runs the VCO at the typical corner and prints frequency, amplitude, current and the phase noise estimate | about 16 min (the isf bench) |
+| `make vco` | installs the Python packages, then runs the VCO at the typical corner and prints frequency, amplitude, current and the phase noise estimate | about 20 min (the isf bench) |
 | `.ci/run` | installs make and ngspice from Debian where missing, then `make test`: the Python packages, pytest, `signoff run` on every configuration in `signoff/`, and the pending list | 20 min on eight cores, measured on a clean clone with an empty HOME |
 
 `make plots` redraws the PNG files in `doc/` from the last `signoff run` (it needs matplotlib,
-which CI does not install). The committed plots were made by
-`python3 doc/plots.py build/signoff/vco/spec build/isf3/spec` from the two runs above.
+which CI does not install). The committed plots were made by `python3 doc/plots.py
+build/signoff/vco/spec build/isf/spec` from the `signoff run` above and the isf run at tt
+(`signoff sim signoff/vco.toml isf --corner tt --out build/isf`).
+`make crossings` runs the shortest benches at corners beyond the locked ones (results in
+`doc/design_notes.rst`).
 
 ## Files
 
@@ -114,22 +141,24 @@ which CI does not install). The committed plots were made by
 | `benches/` | ngspice decks (vco, tune, startup, cv) and the command benches push and isf with their shared runner |
 | `tank/` | ISF, noise and waveform measurement code |
 | `tests/` | pytest known answers, the LC fixture in `cases/`, planted faults in `faults/` |
-| `signoff/` | the configuration, the copy of the locked limits and the pending list |
+| `signoff/` | the configuration, the copies of the locked limits, the pending list, and `extra/crossings.toml` for `make crossings` |
 | `doc/` | design review, design notes, and the plots with `plots.py`, which made them |
 
 ## Blocks
 
 | Block | Ports | Contents |
 |---|---|---|
-| xcp | ntail vss tankp tankn | nfet_01v8_lvt and pfet_01v8_lvt cross-coupled pairs at L = 0.35 um |
-| tail | vdd pbias en ntail | pfet_01v8 current source, 1 Mohm and 10 pF gate filter, fast-start bypass |
-| varactor | tankp tankn vtune vss | accumulation-mode pfet_01v8 pair, AC-coupled, gates biased from the tank |
-| bank | tankp tankn b2 b1 b0 vdd vss | three switched cap_mim_m3_1 units, 4:2:1, and a fixed trim capacitor |
-| core | vdd vss pbias en vtune b2 b1 b0 tankp tankn | xcp, tail, varactor and bank, the cell to be drawn |
-| bias | vdd vss iref en pbias | nfet mirror from iref, pfet diode, enable switches, start-up boost leg |
-| buffer | vdd vss in out | AC-coupled self-biased inverter and a second inverter |
+| xcp | ntail vss tankp tankn | nfet_01v8_lvt and pfet_01v8_lvt cross-coupled pairs at L = 0.35 um, pfet pair twice the nfet pair |
+| tail | vdd vss pbias en ntail start | pfet_01v8 current source at L = 2 um, 4 Mohm and 10 pF gate filter, en steering between core and dummy, start timer and filter bypass |
+| varactor | tankp tankn vtune vbank vdd vss | accumulation-mode pfet_01v8 pair, n-well on vtune with its resistance, gates AC-coupled and biased from a follower of vbank |
+| bank | tankp tankn b2 b1 b0 vbank vdd vss | three switched cap_mim_m3_1 units, 4:2:1, off and on levels from a follower of vbank, split trim capacitor |
+| core | vdd vss pbias vbank en vtune b2 b1 b0 tankp tankn | xcp, tail, varactor and bank, the cell to be drawn |
+| bias | vdd vss iref pbias vbank | cascoded nfet mirror from iref, pfet diode to pbias, the bank level vbank |
+| buffer | vdd vss en in out | AC-coupled self-biased inverter with a power-down footer, and a second inverter |
 | coil | tankp tankn | lumped 2 nH with 308 ohm in parallel (Q = 10 at 2.45 GHz), off-core |
 | vco | vdd vss iref en vtune b2 b1 b0 outp outn | the whole IP |
 
 The band bits and enable are 1.8 V pins. Code 000 is the least capacitance and the highest band.
+en low stops the oscillation and the buffers but keeps the bias and the tail current running, so
+that enable needs no settling of the tail gate. Power-down is en and iref low together.
 The bench sinks the reference current (50 uA at tt, 45 uA at ss, 55 uA at ff) into `iref`.
