@@ -98,9 +98,8 @@ Second review
 Review of the first cut and of the revised plan
 -----------------------------------------------
 
-Results are from one ``signoff run signoff/vco.toml`` of the revised circuit in the work tree,
-and for the phase noise from ``signoff sim signoff/vco.toml isf`` at each corner after the fixes
-that run called for.
+Results are from one ``.ci/run`` (pytest and ``signoff run signoff/vco.toml``) on a clean clone of
+the revised circuit, which ended SIGNOFF OPEN with kick_agreement and model_agreement pending.
 
 .. list-table::
    :header-rows: 1
@@ -180,4 +179,5 @@ that run called for.
    * - 25: -117 dBc/Hz at tt is out of reach of the listed levers
      - medium
      - The tt budget is -115 dBc/Hz
-     - ``isf`` at tt, see the README
+     - ``isf`` at tt: -118.6 dBc/Hz, -118.3 at the worst corner (ff_hot). Met, and the stretch
+       row met

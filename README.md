@@ -26,10 +26,9 @@ noise, and every such figure is an estimate.
 ## Where the design stands
 
 Every figure below is from the schematic with estimated junction areas, because the core is
-not drawn yet. All but the phase noise come from one `signoff run signoff/vco.toml` on this
-machine with the revised circuit, whose failures were the isf rows (mended since, see
-`doc/design_notes.rst`), kick_agreement and model_agreement. The phase noise figures come from
-`signoff sim signoff/vco.toml isf` at each corner after those fixes. Phase noise and the 1/f^3
+not drawn yet. All come from one `.ci/run` (pytest and `signoff run signoff/vco.toml`) on a clean
+clone of commit 05770a5 with an empty HOME, which ended SIGNOFF OPEN. Its two failures,
+kick_agreement and model_agreement, are listed in `signoff/pending`. Phase noise and the 1/f^3
 corner are ISF estimates.
 
 | Row | Limit | tt | Worst corner | Status |
@@ -97,7 +96,8 @@ inversion-mode device that the specification names, and kick_agreement misses at
 ## Bench CPU time
 
 One run of each bench at one corner, single-threaded, read from the run folders of the
-`signoff run` above while eight runs shared the machine's eight cores, so they are upper bounds.
+first `signoff run` of the revised circuit while eight runs shared the machine's eight cores, so
+they are upper bounds. The isf times were measured once the bench was final.
 
 | Bench | Prints | Time per corner |
 |---|---|---|
@@ -108,9 +108,8 @@ One run of each bench at one corner, single-threaded, read from the run folders 
 | push | pushing_mhz_per_v, kvco_mhz_per_v, dfdi_mhz_per_ma, gate_error_mv | 7 min 20 s |
 | isf | pn_1mhz_dbc, corner_khz, gamma_rms and c0 per node, the parts of the sum | 18 min (17 min 50 s to 19 min 24 s of user time by `/usr/bin/time`, the five corners running at once) |
 
-The whole `signoff run` of the revised circuit took 25 minutes on eight cores (168 CPU minutes)
-with the isf bench failing early at each corner. With the isf bench at its full 18 minutes a
-corner, CI takes about 210 CPU minutes. CI_MEASURED
+That CI run took 28 min 25 s on eight cores, 196 CPU minutes (`/usr/bin/time`), of which the
+isf bench takes about 90. On two cores it should take about 100 minutes. It was not run there.
 
 ## Setting up and running
 
@@ -124,11 +123,12 @@ On a fresh machine two commands do all the set-up and the work:
 | Command | What it does | Wall time |
 |---|---|---|
 | `make vco` | installs the Python packages, then runs the VCO at the typical corner and prints frequency, amplitude, current and the phase noise estimate | about 20 min (the isf bench) |
-| `.ci/run` | installs make and ngspice from Debian where missing, then `make test`: the Python packages, pytest, `signoff run` on every configuration in `signoff/`, and the pending list | 20 min on eight cores, measured on a clean clone with an empty HOME |
+| `.ci/run` | installs make and ngspice from Debian where missing, then `make test`: the Python packages, pytest, `signoff run` on every configuration in `signoff/`, and the pending list | 28 min on eight cores, measured on a clean clone with an empty HOME |
 
 `make plots` redraws the PNG files in `doc/` from the last `signoff run` (it needs matplotlib,
 which CI does not install). The committed plots were made by `python3 doc/plots.py
-build/signoff/vco/spec build/isf/spec` from the `signoff run` above and the isf run at tt
+build/signoff/vco/spec build/isf/spec` from the first `signoff run` of the revised circuit,
+whose tune figures the CI run repeated, and an isf run at tt
 (`signoff sim signoff/vco.toml isf --corner tt --out build/isf`).
 `make crossings` runs the shortest benches at corners beyond the locked ones (results in
 `doc/design_notes.rst`).
