@@ -1,5 +1,6 @@
 * Pith-Tank varactor C-V: the varactor block alone, small-signal differential capacitance and Q at 2.45 GHz
 .include ../circuits/varactor.spice
+.include ../circuits/varwell.spice
 .param vcm=0.58 ; tank common mode while oscillating, 0.57 to 0.58 V over the corners
 vcmp tp 0 dc {vcm} ac 0.5
 vcmn tn 0 dc {vcm} ac -0.5
@@ -11,7 +12,8 @@ vsupref vdd 0 {vdd}
 vbanksrc vbs 0 1.1
 rbank vbs vbank 44k
 
-xvar tp tn vtune vbank vdd 0 varactor
+xvar tp tn wellp welln vbank vdd 0 varactor
+xwell wellp welln vtune varwell
 .control
 set num_threads=1
 let vsupply = @vsupref[dc]

@@ -34,7 +34,8 @@ rb0 b0 0 1k
 * VCO BLOCKS
 * the core and bias have their own supply branches so that their currents can be read
 xbias vddbias 0 iref pbias vbank bias
-xcore vddcore 0 pbias vbank en vtune b2 b1 b0 tankp tankn core
+xcore vddcore 0 pbias vbank en wellp welln b2 b1 b0 tankp tankn core
+xvarwell wellp welln vtune varwell
 xcoil tankp tankn coil
 xbufp vdd 0 en tankp outp buffer
 xbufn vdd 0 en tankn outn buffer

@@ -1,4 +1,4 @@
-.subckt varactor tankp tankn vtune vbank vdd vss
+.subckt varactor tankp tankn wellp welln vbank vdd vss
 * GATE BIAS LEVEL
 * A native follower copies vbank, filtered, onto vgb. It must sink the gates' charge when the
 * tank common mode rises at enable, about 1.3 pC a gate, and stay quiet at 1 MHz.
@@ -18,11 +18,9 @@ XRP vgb gp vss sky130_fd_pr__res_high_po w=1 l=9.2            ; 3 kohm
 XRN vgb gn vss sky130_fd_pr__res_high_po w=1 l=9.2
 
 * ACCUMULATION PAIR
-* p+ source and drain on vss, n-well on vtune, 1 um fingers in rows with n-taps between them.
-* The well path is not in the kit's model. Each finger reaches a tap from both ends over 0.34 um
-* of spacing and half its width, distributed, on a 1.05 um pitch: 0.24 squares of n-well.
+* p+ source and drain on vss, 1 um fingers in rows with n-taps between them. Each side's n-well
+* is its own island, tapped to wellp or welln. The well's spreading resistance to vtune is in
+* varwell, beside the core, because Magic extracts no well resistance.
 XMVP vss gp vss wellp sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=150 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.17 pF of span
 XMVN vss gn vss welln sky130_fd_pr__pfet_01v8 w=1 l=0.5 m=150 ad=0.29 as=0.29 pd=2.58 ps=2.58
-RWP wellp vtune {sw_rnw * 0.241 / 150} tc1=1.483e-3 tc2=7.824e-6
-RWN welln vtune {sw_rnw * 0.241 / 150} tc1=1.483e-3 tc2=7.824e-6
 .ends varactor
