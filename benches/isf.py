@@ -117,24 +117,26 @@ def noise_deck(name, title, circuit, control, outputs):
 # and of the difference, because ngspice cannot take the noise of a sum.
 
 def gate_sensitivity(setting):
+    bias = vcorun.net(GATE_BIAS)
     runs = {}
     for sign in (-1, 1):
-        source = f"igate 0 {GATE_BIAS} dc {sign * GATE_SHIFT_A}"
+        source = f"igate 0 {bias} dc {sign * GATE_SHIFT_A}"
         runs[sign] = vcorun.oscillation(f"isf/gate{sign:+d}", setting, extra=source,
-                                        probes=[f"v({GATE_BIAS})"])
-    shift = runs[1]["probes"][f"v({GATE_BIAS})"] - runs[-1]["probes"][f"v({GATE_BIAS})"]
+                                        probes=[f"v({bias})"])
+    shift = runs[1]["probes"][f"v({bias})"] - runs[-1]["probes"][f"v({bias})"]
     if not abs(shift) > 1e-4:
         raise vcorun.BenchError("the current into vgb did not move the varactor gates")
     return (runs[1]["frequency"] - runs[-1]["frequency"]) / shift
 
 
 def gate_noise(setting):
+    gates = [vcorun.net(gate) for gate in GATES]
     folder = noise_deck("gate_noise", "varactor gate noise", vcorun.circuit(setting), [
-        f"noise v({GATES[0]}) vnoisein lin 1 {OFFSET:.6e} {OFFSET:.6e}",
+        f"noise v({gates[0]}) vnoisein lin 1 {OFFSET:.6e} {OFFSET:.6e}",
         "setplot noise1",
         "wrdata gate_noise.txt onoise_spectrum",
         "destroy all",
-        f"noise v({GATES[0]},{GATES[1]}) vnoisein lin 1 {OFFSET:.6e} {OFFSET:.6e}",
+        f"noise v({gates[0]},{gates[1]}) vnoisein lin 1 {OFFSET:.6e} {OFFSET:.6e}",
         "setplot noise1",
         "wrdata gate_difference.txt onoise_spectrum",
     ], ["gate_noise.txt", "gate_difference.txt"])

@@ -78,7 +78,7 @@ let vhalf = @vsup[dc] / 2
 op
 let op_tail_ma = 1000 * i(vcore)
 let op_vdiff_mv = 1000 * (v(tankp) - v(tankn))
-let op_vsd_v = v(vddcore) - v(xcore.xtail.drain)
+let op_vsd_v = v(vddcore) - v(xcore.xtail_drain)
 let op_ok = (op_tail_ma gt 1) and (op_tail_ma lt 6) and (abs(op_vdiff_mv) lt 1) and (op_vsd_v gt 0) and (op_vsd_v lt v(vddcore))
 echo "op: tail $&op_tail_ma mA, Vsd $&op_vsd_v V, tank offset $&op_vdiff_mv mV, converged $&op_ok"
 
@@ -96,10 +96,10 @@ set op_vsd_v = "$&op1.op_vsd_v"
 * current have stopped moving and the tail gate sits within 3 mV of pbias, because the filter
 * would take hundreds of microseconds to remove a larger error, and the bypass has opened before
 * the window starts. Otherwise it reads 999 ns.
-save v(tankp) v(tankn) v(en) v(pbias) v(vddcore) v(xcore.ntail) v(xcore.xtail.drain) v(xcore.xtail.gate) v(xcore.start) i(vcore) i(vbias) i(vsup)
+save v(tankp) v(tankn) v(en) v(pbias) v(vddcore) v(xcore.ntail) v(xcore.xtail_drain) v(xcore.xtail_gate) v(xcore.start) i(vcore) i(vbias) i(vsup)
 tran 10p 430n 0 10p
 let vd = v(tankp) - v(tankn)
-let gate_error = v(xcore.xtail.gate) - v(pbias)
+let gate_error = v(xcore.xtail_gate) - v(pbias)
 meas tran idle_a avg i(vsup) from=0.2n to=0.9n
 meas tran ten_a when v(en)=vhalf rise=1
 meas tran ten_b when v(en)=vhalf rise=2
@@ -125,8 +125,8 @@ let settled_a = (peak_a gt 0.3) and (abs(late_a / early_a - 1) lt 0.02) and (abs
 let settled_b = (peak_b gt 0.3) and (abs(late_b / early_b - 1) lt 0.02) and (abs(ilast_b / ifirst_b - 1) lt 0.02) and (abs(gate_b) lt 3m) and (tstart_b lt 390n)
 let t90_a = settled_a * (rise_a - ten_a) * 1e9 + (1 - settled_a) * 999
 let t90_b = settled_b * (rise_b - ten_b) * 1e9 + (1 - settled_b) * 999
-let vsd = v(vddcore) - v(xcore.xtail.drain)
-let drop = v(xcore.xtail.drain) - v(xcore.ntail)
+let vsd = v(vddcore) - v(xcore.xtail_drain)
+let drop = v(xcore.xtail_drain) - v(xcore.ntail)
 meas tran vsd_a avg vsd from=160n to=200n
 meas tran drop_a avg drop from=160n to=200n
 meas tran ntail_a avg v(xcore.ntail) from=160n to=200n
@@ -162,11 +162,11 @@ destroy all
 alterparam kick1=0
 alterparam kick2=1
 reset
-save v(tankp) v(tankn) v(en) v(pbias) v(xcore.xtail.gate) v(xcore.start) i(vcore)
+save v(tankp) v(tankn) v(en) v(pbias) v(xcore.xtail_gate) v(xcore.start) i(vcore)
 tran 10p 200n 0 10p
 meas tran tstart when v(xcore.start)=vhalf fall=1
 let vd = v(tankp) - v(tankn)
-let gate_error = v(xcore.xtail.gate) - v(pbias)
+let gate_error = v(xcore.xtail_gate) - v(pbias)
 meas tran ten when v(en)=vhalf rise=1
 meas tran peak max vd from=160n to=200n
 meas tran early max vd from=160n to=180n
@@ -191,11 +191,11 @@ alterparam pattern=0
 alterparam tied=1
 alterparam supply=0
 reset
-save v(tankp) v(tankn) v(pbias) v(xcore.xtail.gate) v(xcore.start) i(vcore)
+save v(tankp) v(tankn) v(pbias) v(xcore.xtail_gate) v(xcore.start) i(vcore)
 tran 10p 500n 0 10p
 meas tran tstart when v(xcore.start)=vhalf fall=1
 let vd = v(tankp) - v(tankn)
-let gate_error = v(xcore.xtail.gate) - v(pbias)
+let gate_error = v(xcore.xtail_gate) - v(pbias)
 meas tran peak max vd from=420n to=500n
 meas tran early max vd from=420n to=460n
 meas tran late max vd from=460n to=500n
@@ -214,11 +214,11 @@ destroy all
 alterparam supply=1
 alterparam reference=0
 reset
-save v(tankp) v(tankn) v(pbias) v(xcore.xtail.gate) v(xcore.start) i(vcore) i(vsup)
+save v(tankp) v(tankn) v(pbias) v(xcore.xtail_gate) v(xcore.start) i(vcore) i(vsup)
 tran 10p 420n 0 10p
 meas tran tstart when v(xcore.start)=vhalf fall=1
 let vd = v(tankp) - v(tankn)
-let gate_error = v(xcore.xtail.gate) - v(pbias)
+let gate_error = v(xcore.xtail_gate) - v(pbias)
 meas tran ioff avg i(vsup) from=0.2n to=0.9n
 meas tran peak max vd from=340n to=420n
 meas tran early max vd from=340n to=380n

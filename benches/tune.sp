@@ -64,31 +64,31 @@ while iv lt npoint
 end
 
 save v(xvco.tankp) v(xvco.tankn) v(b0) v(b1) v(b2)
-save v(xvco.xcore.xvaractor.gp) v(xvco.xcore.xvaractor.gn) v(xvco.xcore.xvaractor.vgb)
-save v(xvco.xcore.xvaractor.wellp) v(xvco.xcore.xvaractor.welln)
-save v(xvco.xcore.xbank.xu0.a) v(xvco.xcore.xbank.xu0.b) v(xvco.xcore.xbank.xu1.a)
-save v(xvco.xcore.xbank.xu1.b) v(xvco.xcore.xbank.xu2.a) v(xvco.xcore.xbank.xu2.b)
+save v(xvco.xcore.xvaractor_gp) v(xvco.xcore.xvaractor_gn) v(xvco.xcore.xvaractor_vgb)
+save v(xvco.wellp) v(xvco.welln)
+save v(xvco.xcore.xbank_xu0_a) v(xvco.xcore.xbank_xu0_b) v(xvco.xcore.xbank_xu1_a)
+save v(xvco.xcore.xbank_xu1_b) v(xvco.xcore.xbank_xu2_a) v(xvco.xcore.xbank_xu2_b)
 tran 5p 1765n 0 5p
 let vd = v(xvco.tankp) - v(xvco.tankn)
-let gp = v(xvco.xcore.xvaractor.gp)
-let gn = v(xvco.xcore.xvaractor.gn)
-let vgb = v(xvco.xcore.xvaractor.vgb)
+let gp = v(xvco.xcore.xvaractor_gp)
+let gn = v(xvco.xcore.xvaractor_gn)
+let vgb = v(xvco.xcore.xvaractor_vgb)
 let errp = gp - vgb
 let errn = gn - vgb
 
 * THIN OXIDE
 * Varactor gates to their wells and to source and drain on vss, bank switch gates to both
 * channel ends. The switch bodies sit on vss and see no more than the supply.
-let ov1 = abs(gp - v(xvco.xcore.xvaractor.wellp))
-let ov2 = abs(gn - v(xvco.xcore.xvaractor.welln))
+let ov1 = abs(gp - v(xvco.wellp))
+let ov2 = abs(gn - v(xvco.welln))
 let ov3 = abs(gp)
 let ov4 = abs(gn)
-let ob1 = abs(v(b0) - v(xvco.xcore.xbank.xu0.a))
-let ob2 = abs(v(b0) - v(xvco.xcore.xbank.xu0.b))
-let ob3 = abs(v(b1) - v(xvco.xcore.xbank.xu1.a))
-let ob4 = abs(v(b1) - v(xvco.xcore.xbank.xu1.b))
-let ob5 = abs(v(b2) - v(xvco.xcore.xbank.xu2.a))
-let ob6 = abs(v(b2) - v(xvco.xcore.xbank.xu2.b))
+let ob1 = abs(v(b0) - v(xvco.xcore.xbank_xu0_a))
+let ob2 = abs(v(b0) - v(xvco.xcore.xbank_xu0_b))
+let ob3 = abs(v(b1) - v(xvco.xcore.xbank_xu1_a))
+let ob4 = abs(v(b1) - v(xvco.xcore.xbank_xu1_b))
+let ob5 = abs(v(b2) - v(xvco.xcore.xbank_xu2_a))
+let ob6 = abs(v(b2) - v(xvco.xcore.xbank_xu2_b))
 
 let ok = 1
 let r = 0

@@ -34,8 +34,8 @@ ikick xvco.tankp xvco.tankn dc 0 trrandom(2 10p 0 1.64u 0)
 .control
 set num_threads=1
 let vsupply = @vsup[dc]
-save v(xvco.tankp) v(xvco.tankn) v(outp) i(vsup) v(xvco.pbias) v(xvco.xcore.xtail.gate)
-save v(xvco.xcore.xvaractor.gp) v(xvco.xcore.xvaractor.gn) v(xvco.xcore.xvaractor.vgb)
+save v(xvco.tankp) v(xvco.tankn) v(outp) i(vsup) v(xvco.pbias) v(xvco.xcore.xtail_gate)
+save v(xvco.xcore.xvaractor_gp) v(xvco.xcore.xvaractor_gn) v(xvco.xcore.xvaractor_vgb)
 tran 5p 260n 0 5p
 let vd = v(xvco.tankp) - v(xvco.tankn)
 
@@ -44,11 +44,11 @@ let vd = v(xvco.tankp) - v(xvco.tankn)
 * cycles. Figures read while either is further off than 1 mV or 2 mV are withheld.
 meas tran cycle_start when vd=0 rise=1 td=200n
 meas tran cycle_stop when vd=0 rise=121 td=200n
-meas tran gate avg v(xvco.xcore.xtail.gate) from=$&cycle_start to=$&cycle_stop
+meas tran gate avg v(xvco.xcore.xtail_gate) from=$&cycle_start to=$&cycle_stop
 meas tran pbias avg v(xvco.pbias) from=$&cycle_start to=$&cycle_stop
-meas tran vgp avg v(xvco.xcore.xvaractor.gp) from=$&cycle_start to=$&cycle_stop
-meas tran vgn avg v(xvco.xcore.xvaractor.gn) from=$&cycle_start to=$&cycle_stop
-meas tran vgb avg v(xvco.xcore.xvaractor.vgb) from=$&cycle_start to=$&cycle_stop
+meas tran vgp avg v(xvco.xcore.xvaractor_gp) from=$&cycle_start to=$&cycle_stop
+meas tran vgn avg v(xvco.xcore.xvaractor_gn) from=$&cycle_start to=$&cycle_stop
+meas tran vgb avg v(xvco.xcore.xvaractor_vgb) from=$&cycle_start to=$&cycle_stop
 let gate_error_mv = 1000 * (gate - pbias)
 let vgate_error_mv = 1000 * (vgp - vgb)
 if abs(vgn - vgb) gt abs(vgp - vgb)

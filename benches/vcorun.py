@@ -80,6 +80,35 @@ xlpn ln outn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58
 """
 
 
+def net(path):
+    """A net named as in the schematic (xvco.xcore.xtail.gate), as the netlist at hand names it.
+
+    An extracted core is flat and names the inner net of a block xtail_gate, so below xcore the
+    path is joined by underscores. A net that the netlist does not have is an error.
+    """
+    parts = path.split(".")
+    if "xcore" not in parts:
+        return path
+    below = parts.index("xcore") + 1
+    if len(parts) - below < 2:
+        return path
+    text = corner()["netlist"].read_text().lower().split("\n")
+    start = next((i for i, line in enumerate(text) if line.split()[:2] == [".subckt", "core"]), None)
+    if start is None:
+        raise BenchError(f"the netlist has no subcircuit core, so {path} cannot be found")
+    body = []
+    for line in text[start + 1:]:
+        if line.startswith(".ends"):
+            break
+        body.append(line)
+    if any(line.split() and line.split()[-1] == "tail" for line in body):
+        return path
+    flat = "_".join(parts[below:]).lower()
+    if not any(flat in line.split() for line in body):
+        raise BenchError(f"the extracted core has no net {flat} for {path}")
+    return ".".join(parts[:below] + [flat])
+
+
 def header():
     where = corner()
     return f".include {where['header']}\n.include {where['netlist']}"
@@ -106,10 +135,16 @@ def run(name, deck, stop):
 # the mean of a gate over the window is further from its value than the limit.
 
 SETTLING = (
-    ("gate_error_mv", ("v(xvco.xcore.xtail.gate)",), "v(xvco.pbias)", 1.0),
-    ("vgate_error_mv", ("v(xvco.xcore.xvaractor.gp)", "v(xvco.xcore.xvaractor.gn)"),
-     "v(xvco.xcore.xvaractor.vgb)", 2.0),
+    ("gate_error_mv", ("xvco.xcore.xtail.gate",), "xvco.pbias", 1.0),
+    ("vgate_error_mv", ("xvco.xcore.xvaractor.gp", "xvco.xcore.xvaractor.gn"),
+     "xvco.xcore.xvaractor.vgb", 2.0),
 )
+
+
+def settling():
+    """SETTLING with its nets as the netlist at hand names them, as saved vectors."""
+    return [(name, tuple(f"v({net(node)})" for node in nodes), f"v({net(target)})", limit)
+            for name, nodes, target, limit in SETTLING]
 
 
 def settling_errors(waves, late):
@@ -118,7 +153,7 @@ def settling_errors(waves, late):
     differential = waves[TANK[0]][late] - waves[TANK[1]][late]
     mean = lambda node: waveform.cycle_mean(time, waves[node][late], differential)
     errors = {}
-    for name, nodes, target, _ in SETTLING:
+    for name, nodes, target, _ in settling():
         settled = mean(target)
         errors[name] = max((1e3 * (mean(node) - settled) for node in nodes), key=abs)
     return errors
@@ -135,7 +170,7 @@ def check_settled(label, errors):
 def oscillation(name, setting, settle=SETTLE, window=10e-9, step=5e-12, extra="", probes=()):
     """Frequency, differential amplitude, settling errors and probe means of a settled oscillation."""
     stop = settle + window
-    watched = [node for _, nodes, target, _ in SETTLING for node in (*nodes, target)]
+    watched = [node for _, nodes, target, _ in settling() for node in (*nodes, target)]
     deck = inject.build_deck(header(), circuit(setting, KICK + "\n" + extra), stop, step,
                              [*TANK, *watched, *probes], title="settled oscillation", initial="op")
     waves = run(name, deck, stop)

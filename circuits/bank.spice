@@ -24,8 +24,8 @@ XCN von vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 * FIXED TRIM
 * Brings code 000 at the least varactor to 1.69 pF (2.74 GHz at tt). It must shrink as the pairs
 * grow. The two halves face opposite ways, so each tank node carries one bottom plate.
-XCTP tankp tankn sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1     ; 0.47 pF
-XCTN tankn tankp sky130_fd_pr__cap_mim_m3_1 w=15.1 l=15.1
+XCTP tankp tankn sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2     ; 0.41 pF
+XCTN tankn tankp sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2
 .ends bank
 
 * UNITS
