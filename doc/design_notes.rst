@@ -52,7 +52,7 @@ Buffer swing at ss_cold
 -----------------------
 
 - Seen: 47 % of vdd at the next stage's input at ss_cold (``vco`` bench).
-- Cause: pfet_01v8 has an |Vth| of about 1.25 V at ss_cold, which leaves a 1.62 V inverter
+- Cause: pfet_01v8 has a threshold of about -1.25 V at ss_cold, which leaves a 1.62 V inverter
   almost no overdrive.
 - Fix: both inverters use nfet_01v8_lvt and pfet_01v8_lvt, 107 % at ss_cold.
 
@@ -335,7 +335,7 @@ Varactor attempts in inversion mode
   - attempt 3, 1.27 pF coupling, 100 fingers: oxide 2.02 V at Vgb 0.45 V, Kvco 267 to 285 MHz/V
     at ss_cold.
 
-- Cause: the C-V edge sits at Vgb plus |Vth| with the body effect, 1.1 to 1.5 V, and is about
+- Cause: the C-V edge sits at Vgb plus the threshold magnitude with the body effect, 1.1 to 1.5 V, and is about
   0.45 V wide. The oxide needs Vgb above about 0.65 times the coupling ratio, so only 0.5 to
   0.6 V of the 1.62 V range tunes at ss_cold. The pfet_01v8_lvt pair was sharper still and has
   the same body effect.
@@ -524,3 +524,110 @@ The frequency at code 100 and vtune = vdd/2 fell to 2.288 GHz with ff transistor
 passives. That setting is held to 2.3 to 2.6 GHz at tt only, and the band plan covers the range
 through the other codes, so it is recorded here and not kept as a row. The tuning range itself
 (``tune``) was not run at the crossings.
+
+Drawn core
+----------
+
+The core is drawn by ``layout/core.tcl`` from the kit's device generators, one script a block
+(``xcp.tcl``, ``tail.tcl``, ``varactor.tcl``, ``bank.tcl``), stacked from the coil's side as bank,
+varactor, pairs and tail, with the tank straps on metal5 and the other pins routed in a channel
+on the left. ``make layout`` builds it and ``signoff/core.toml`` checks it. The entries below are
+the failures met on the way. Block checks used scratch configurations of kind analog with the
+block alone (``signoff run ... --only drc,lvs``), not kept.
+
+Repeated generator cells
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: ``expected boolean value`` on the second identical device (Magic, tail block).
+- Cause: ``cellname list exists`` returns the cell's name once it is there, not 1.
+- Fix: ``dev`` in ``layout/devices.tcl`` compares the answer with ``0``.
+
+Source and drain straps shorted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: vdd, vss and ntail all on one net in LVS (tail block).
+- Cause: ``viadrn 40`` without a sign centres the drain contacts, so the horizontal straps
+  crossed both. On this machine ``viasrc -40`` puts the source contacts at the bottom of the
+  fingers, the reverse of the recipe's wording.
+- Fix: ``viasrc -40 viadrn +40`` where the straps run below and above.
+
+Resistor guard rings against the precision resistor rules
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: rpm.3 with rpm.6 and nsd.5a in Magic's full rules on every res_high_po of the tail
+  filter, reproduced on a single generator resistor.
+- Fix: the filter resistors are drawn without their own rings (``guard 0``) inside the vdd
+  n-well of the tail rows, which is tied by those rows' rings.
+
+MIM spacing in the bank
+~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: over 1,100 capm.8, capm.11 and capm.2b errors on the first 63.5 um bank.
+- Cause: via2 under capm, bottom plates 0.6 um apart, via stacks within 1.34 um of capm.
+- Fix: re-planned to 76 um. Bottom plates are reached only through their strip beside the axis,
+  and the two 35 um level capacitors are stacked.
+
+Bank nets split or shorted (LVS)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: von on vss, and 23 nets in the layout against 20 in the schematic (bank block).
+- Cause: a ring via reaching 0.045 um into both diffusion stripes of a pull-down, and unit
+  straps sized from the ring instead of the diffusion.
+- Fix: the via moved onto the ring strap, the lines extended onto the straps.
+
+Extracted fingers ten times slower
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: ``vco`` at tt took 10 CPU minutes on Magic's netlist against 44 s on the schematic, and
+  was stopped there.
+- Cause: Magic writes every finger as its own instance, 1,152 for the core against 40.
+- Fix: ``layout/netlist.py`` merges parallel fingers of one size on the same nets into one
+  instance with m (and mult, which scales the kit's mismatch term as independent fingers would),
+  keeping the total junction areas. The VCO benches simulate that netlist through the core's
+  ``extracted`` key. ``vco`` then takes 70 s. The match of the merged netlist with the schematic
+  is checked by signoff.
+
+MIM plates counted twice
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: 106.9 fF between the plates of a lone 35 um cap_mim_m3_1 beside the model's 2471 fF at
+  tt, 4.3 % (``make mimcheck``), and the same term on every MIM of the core: 65 fF of the 179 fF
+  that extraction added to the differential tank at tt (``core`` bench, code 100).
+- Cause: Magic's sky130 tech puts the MIM layers out of the metal stack, so the top plate does
+  not screen metal4 from metal3 and their overlap (84.03 aF/um2 in the tech file) is added. The
+  kit's model already holds the measured capacitance of the whole plate.
+- Fix: none in the extraction, which is signoff's (a 'tool:' row in ``signoff/pending``).
+  ``layout/netlist.py`` takes the overlap out of the plate wiring, about 1 fF of real wiring is
+  left on each unit capacitor. Trimming against the double count instead would have moved the
+  band up on silicon by 1.6 % at code 111, past coverage_low at ff_cold.
+
+Frequency after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: ``vco`` at tt read 2.3135 GHz on Magic's netlist and 2.3459 GHz with the MIM overlap
+  out, against 2.4086 GHz on the schematic.
+- Cause: 114 fF of real wiring on the differential tank at tt (``core``), 40 fF of it in the
+  pairs' drain columns and buses, beside the shared drain diffusion that halves their junction
+  area.
+- Fix: the trim halves shrink from 15.1 to 14.2 um (0.47 to 0.41 pF each). The bottom plate
+  crossings of the trim then missed the smaller plates and LVS split two nets, so the halves
+  keep their strip edge and the crossings reach 0.45 um further.
+
+Varactor well resistance as drawn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: the drawn rows have a 0.79 um finger pitch, 0.39 um from the diffusion to the tap below
+  and 0.75 um to the tap above (the gate contacts sit there), where the model assumed 1.05, 0.34
+  and 0.34 um.
+- Fix: the spreading resistance follows the drawing, 0.438 squares a finger instead of 0.241
+  (about 5.0 ohm a side at tt). It sits in ``circuits/varwell.spice`` beside the core, because
+  Magic extracts no well resistance and LVS refuses an ideal resistor inside the core.
+
+Probes of a flat core
+~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: ``no such vector as 'v(xvco.xcore.xtail.gate)'`` in ``vco`` on the extracted core.
+- Cause: the extracted core is flat and names that net ``xtail_gate``.
+- Fix: the decks probe the flat names, and the command benches ask ``vcorun.net`` for the
+  netlist's own name. The decks therefore need the drawn core; ``--schematic`` runs of them fail
+  at those probes.

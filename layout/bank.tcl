@@ -1,14 +1,3 @@
-# VIA STACKS
-# A contact box with its two metals grown by enough for the surround rules.
-proc bank_via {type x1 y1 x2 y2} {
-    set metals [dict get {mcon {locali metal1} via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}} $type]
-    set grow [dict get {mcon 0.06 via1 0.06 via2 0.06 via3 0.06 via4 0.13} $type]
-    foreach metal $metals {
-        rect $metal [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
-    }
-    rect $type $x1 $y1 $x2 $y2
-}
-
 # Small vias centred on a point, narrow enough for the 0.3 um wires of the track band.
 proc bank_v1 {x y} {
     foreach layer {metal1 metal2} {
@@ -24,7 +13,7 @@ proc bank_v2 {x y} {
 }
 
 proc bank_v3 {x y} {
-    bank_via via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
 # Box drawn on the tankp side and placed on the side given (-1 as drawn, 1 mirrored).

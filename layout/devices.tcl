@@ -33,3 +33,13 @@ proc pin {name layer x1 y1 x2 y2 {index ""}} {
         port $name make $index
     }
 }
+
+# A contact box with its two metals grown by enough for the surround rules
+proc via {type x1 y1 x2 y2} {
+    set metals [dict get {mcon {locali metal1} via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}} $type]
+    set grow [dict get {mcon 0.06 via1 0.06 via2 0.06 via3 0.06 via4 0.13} $type]
+    foreach metal $metals {
+        rect $metal [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    }
+    rect $type $x1 $y1 $x2 $y2
+}

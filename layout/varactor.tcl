@@ -1,14 +1,3 @@
-# VIA STACKS
-# A contact box with its two metals grown by enough for the surround rules.
-proc varactor_via {type x1 y1 x2 y2} {
-    set metals [dict get {mcon {locali metal1} via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}} $type]
-    set grow [dict get {mcon 0.06 via1 0.06 via2 0.06 via3 0.06 via4 0.13} $type]
-    foreach metal $metals {
-        rect $metal [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
-    }
-    rect $type $x1 $y1 $x2 $y2
-}
-
 # Horizontal mirror of a box about the tank axis.
 proc varactor_mirror {layer x1 y1 x2 y2} {
     rect $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
@@ -50,9 +39,9 @@ proc draw_varactor {} {
         varactor_mirror metal1 $x1 [expr {$y + 0.525}] -0.9 [expr {$y + 0.755}]
         foreach side {-1 1} {
             set x [expr {$side * 29.9}]
-            varactor_via via1 [expr {$x - 0.3}] [expr {$y - 0.68}] [expr {$x + 0.3}] [expr {$y - 0.38}]
+            via via1 [expr {$x - 0.3}] [expr {$y - 0.68}] [expr {$x + 0.3}] [expr {$y - 0.38}]
             set x [expr {$side * 1.5}]
-            varactor_via via1 [expr {$x - 0.45}] [expr {$y + 0.5}] [expr {$x + 0.45}] [expr {$y + 0.78}]
+            via via1 [expr {$x - 0.45}] [expr {$y + 0.5}] [expr {$x + 0.45}] [expr {$y + 0.78}]
         }
     }
     foreach side {-1 1} {
@@ -66,7 +55,7 @@ proc draw_varactor {} {
     foreach side {-1 1} {
         set x [expr {$side * 27.5}]
         rect metal1 [expr {$x - 0.35}] 2.95 [expr {$x + 0.35}] 3.36
-        varactor_via via1 [expr {$x - 0.25}] 3.0 [expr {$x + 0.25}] 3.4
+        via via1 [expr {$x - 0.25}] 3.0 [expr {$x + 0.25}] 3.4
     }
     rect metal2 -93.0 2.9 -27.2 3.5
     rect metal2 27.2 2.9 93.0 3.5
@@ -77,7 +66,7 @@ proc draw_varactor {} {
     dev sky130_fd_pr__cap_mim_m3_1 {w 35 l 35 wmax 50 lmax 50} 19.13 20.0 h
     foreach side {-1 1} {
         set x [expr {$side * 1.5}]
-        varactor_via via2 [expr {$x - 0.5}] 10.0 [expr {$x + 0.5}] 12.0
+        via via2 [expr {$x - 0.5}] 10.0 [expr {$x + 0.5}] 12.0
     }
 
     # Tank straps
@@ -93,11 +82,11 @@ proc draw_varactor {} {
     varactor_mirror metal1 -6.45 18.6 -0.9 19.3
     foreach side {-1 1} {
         set x [expr {$side * 1.5}]
-        varactor_via via1 [expr {$x - 0.45}] 18.7 [expr {$x + 0.45}] 19.2
+        via via1 [expr {$x - 0.45}] 18.7 [expr {$x + 0.45}] 19.2
         set x [expr {$side * 6.0}]
-        varactor_via via1 [expr {$x - 0.3}] 29.7 [expr {$x + 0.3}] 30.3
+        via via1 [expr {$x - 0.3}] 29.7 [expr {$x + 0.3}] 30.3
         set x [expr {$side * 7.065}]
-        varactor_via via1 [expr {$x - 0.15}] 20.9 [expr {$x + 0.15}] 21.5
+        via via1 [expr {$x - 0.15}] 20.9 [expr {$x + 0.15}] 21.5
     }
 
     # GATE BIAS LEVEL
@@ -109,42 +98,42 @@ proc draw_varactor {} {
 
     # vbank into the filter
     rect locali -90.135 6.0 -89.785 8.16
-    varactor_via mcon -90.045 6.4 -89.875 7.8
-    varactor_via via1 -90.2 6.5 -89.7 7.5
+    via mcon -90.045 6.4 -89.875 7.8
+    via via1 -90.2 6.5 -89.7 7.5
     rect metal1 -90.25 6.2 -89.67 7.9
     pin vbank metal2 -95.0 6.0 -93.0 8.0 5
     rect metal2 -93.0 6.44 -89.64 7.56
 
     # vgbin from the filter to the follower gate and the XCI top plate
-    varactor_via mcon -70.125 44.2 -69.955 45.6
+    via mcon -70.125 44.2 -69.955 45.6
     rect metal1 -70.35 44.1 -69.75 45.7
-    varactor_via via1 -70.3 44.5 -69.8 45.1
+    via via1 -70.3 44.5 -69.8 45.1
     rect metal2 -70.36 44.44 -38.85 45.16
     rect metal2 -39.45 34.9 -38.85 45.16
-    varactor_via via2 -39.42 35.0 -38.88 35.6
-    varactor_via via3 -39.42 35.0 -38.88 35.6
+    via via2 -39.42 35.0 -38.88 35.6
+    via via3 -39.42 35.0 -38.88 35.6
     rect metal4 -41.2 34.94 -38.82 35.66
     rect metal2 -39.45 35.0 -34.14 35.6
     rect metal1 -34.8 35.005 -34.2 35.6
-    varactor_via via1 -34.74 35.06 -34.26 35.54
+    via via1 -34.74 35.06 -34.26 35.54
 
     # Follower source (vgb) and drain (vdd)
     foreach x {-35.59 -33.41} {
         rect metal1 [expr {$x - 0.2}] 29.6 [expr {$x + 0.2}] 30.4
-        varactor_via via1 [expr {$x - 0.14}] 29.7 [expr {$x + 0.14}] 30.3
+        via via1 [expr {$x - 0.14}] 29.7 [expr {$x + 0.14}] 30.3
     }
     rect metal2 -35.79 29.6 39.48 30.4
     rect metal1 -34.7 25.6 -34.3 26.4
-    varactor_via via1 -34.64 25.7 -34.36 26.3
+    via via1 -34.64 25.7 -34.36 26.3
     rect metal2 -93.0 25.7 -34.3 26.3
     pin vdd metal2 -95.0 25.0 -93.0 27.0 6
 
     # vgb to XCB top plate and XRF
-    varactor_via via2 38.88 29.7 39.42 30.3
-    varactor_via via3 38.88 29.7 39.42 30.3
+    via via2 38.88 29.7 39.42 30.3
+    via via3 38.88 29.7 39.42 30.3
     rect metal4 38.82 29.64 41.25 30.36
     rect metal1 37.1 24.6 37.7 25.4
-    varactor_via via1 37.16 24.7 37.64 25.3
+    via via1 37.16 24.7 37.64 25.3
     rect metal2 37.1 24.64 37.7 30.4
 
     # VSS SPINE
@@ -152,18 +141,18 @@ proc draw_varactor {} {
     # and the row trunks.
     rect metal2 -93.0 20.7 93.0 21.7
     pin vss metal2 -95.0 20.2 -93.0 22.2 7
-    varactor_via via2 -92.4 20.9 -91.3 21.5
-    varactor_via via2 76.2 20.9 77.4 21.5
+    via via2 -92.4 20.9 -91.3 21.5
+    via via2 76.2 20.9 77.4 21.5
     rect metal1 -90.95 20.8 -90.45 21.6
-    varactor_via via1 -90.85 20.9 -90.55 21.5
+    via via1 -90.85 20.9 -90.55 21.5
     rect metal1 -34.99 24.05 -34.41 24.33
-    varactor_via via1 -34.9 23.9 -34.5 24.3
+    via via1 -34.9 23.9 -34.5 24.3
     rect metal2 -35.0 21.5 -34.4 24.36
     rect metal1 86.2 24.6 86.8 25.4
-    varactor_via via1 86.26 24.7 86.74 25.3
+    via via1 86.26 24.7 86.74 25.3
     rect metal2 86.2 21.5 86.8 25.4
     rect metal1 59.7 23.74 60.3 24.16
-    varactor_via via1 59.76 23.8 60.24 24.1
+    via via1 59.76 23.8 60.24 24.1
     rect metal2 59.7 21.5 60.3 24.16
 
     pin wellp metal2 -95.0 2.2 -93.0 4.2 3
