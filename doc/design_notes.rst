@@ -631,3 +631,25 @@ Probes of a flat core
 - Fix: the decks probe the flat names, and the command benches ask ``vcorun.net`` for the
   netlist's own name. The decks therefore need the drawn core; ``--schematic`` runs of them fail
   at those probes.
+
+Circuit fault inside the drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: the planted fault with the band MSB and LSB swapped in ``circuits/bank.spice`` gave no
+  band_overlap figure at any corner, because signoff refuses an extracted core that no longer
+  matches the patched schematic. Patching the drawn bank's pin labels instead stops
+  ``signoff extract`` at its own LVS.
+- Cause: every block of the core is now judged as drawn, so a slip inside it is a layout slip
+  and LVS catches it before any bench runs.
+- Fix: the swap moved to where ``circuits/vco.spice`` wires its band pins to the core, which stays
+  a schematic, and band_overlap judges it there. The layout fault of the core (a missing tank
+  strap via) is caught by LVS in ``signoff/core.toml``.
+
+Kick agreement on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: the first full run on the extracted core read kick_spread_pct of 0.2 % (ff_cold) to
+  8.8 % (ff_hot), against 10.5 % at ss_cold on the schematic, where the row missed.
+- Cause: nothing was changed for it. The two kicks still give t90 about a nanosecond apart, and
+  the spread moves with the tank's capacitance, so the row now holds with little margin and may
+  miss again when the tank moves.

@@ -4,11 +4,12 @@ Design review
 The plan was reviewed twice before design work. The first review found eight faults, each with
 a failing case, and the plan was changed before any circuit was drawn. The second review read
 the corrected plan and the specification and raised four more cases. The first cut of the whole
-VCO was then reviewed (findings 9 to 20) and the revised plan once more (findings 21 to 25).
+VCO was then reviewed (findings 9 to 20) and the revised plan once more (findings 21 to 25),
+and the drawn core raised the cases of the last table.
 The tables give each case, its severity, what was done and the run that covers it. Results name
-the run that made them and are schematic figures, because the core is not drawn yet. The first
-two tables give the first cut's results as they stood, so where a later fix replaced a first-cut
-answer the third table says so.
+the run that made them. The first three tables give schematic figures from before the core was
+drawn, and the first two give the first cut's results as they stood, so where a later fix
+replaced a first-cut answer the third table says so. The last table gives extracted figures.
 
 First review
 ------------
@@ -174,10 +175,62 @@ the revised circuit, which ended SIGNOFF OPEN with kick_agreement and model_agre
    * - 20: layout readiness (deep n-well nfets, MIM overlap, one-sided trim)
      - medium
      - The deep n-well nfets are gone and the trim capacitor is two halves of opposite
-       orientation. The MIM check waits for the layout
-     - Listed in ``signoff/pending`` (core-layout)
+       orientation, drawn mirrored about the tank axis. The MIM check is in the table of the
+       drawn core below
+     - Drawn core below
    * - 25: -117 dBc/Hz at tt is out of reach of the listed levers
      - medium
      - The tt budget is -115 dBc/Hz
      - ``isf`` at tt: -118.6 dBc/Hz, -118.3 at the worst corner (ff_hot). Met, and the stretch
        row met
+
+Drawn core
+----------
+
+The core was drawn after the revision, and the cases below were met on the way or raised by the
+layout. Results are from the same ``.ci/run`` as the README's table, on the extracted core unless
+a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 32 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 20: Magic may count the MIM plates' overlap twice
+     - medium
+     - It does. The extraction is signoff's, so the VCO benches simulate a netlist with the
+       metal4 over metal3 term taken out of each plate's wiring (``layout/netlist.py``)
+     - ``make mimcheck``: a lone 35 um cap_mim_m3_1 extracts 106.9 fF between its plates beside
+       the model's 2187 to 2770 fF, 3.9 to 4.9 % over the cap corners. Listed in
+       ``signoff/pending`` (mim-double-count, 'tool:')
+   * - The drawn wiring loads the tank and pulls the band down
+     - high
+     - 114 fF of real wiring on the differential tank at tt, taken back by trim halves of 14.2 um
+       instead of 15.1 um
+     - ``tune`` at every corner: coverage_high 2.613 GHz at ss_hot, band_overlap at least 16.0 MHz
+       (ss_hot). Met
+   * - The varactor wells are drawn with more resistance than the model held
+     - medium
+     - 0.438 squares a finger as drawn instead of 0.241, in the cell varwell beside the core,
+       because neither extraction nor LVS can carry an n-well resistance
+     - ``tune`` and ``isf`` at every corner with the drawn figure. Listed in ``signoff/pending``
+       (varactor-well-extraction, 'tool:')
+   * - Magic's netlist writes 1,152 finger instances and makes every bench ten times slower
+     - high
+     - Parallel fingers of one size on the same nets merged into one instance with m and mult,
+       junction areas kept
+     - ``tests/test_netlist.py``. ``vco`` takes 70 s at tt instead of more than 10 minutes.
+       signoff matches the merged netlist with the schematic before each bench
+   * - A circuit fault inside the core can no longer be simulated
+     - medium
+     - The band-bit swap moved to the VCO's wiring of the core. The core's layout fault (the
+       tankn strap via of the varactor left out) is caught by LVS
+     - Faults of ``signoff/vco.toml`` and ``signoff/core.toml``. Both caught
+   * - The core is larger than the 0.03 to 0.045 mm2 that the plan expected
+     - low
+     - None yet. The tail's 480 fingers of 10 um by 2 um and their filter take 25,175 um2, the
+       bank 14,440, the varactor 10,450, the pairs 1,088 and the pin channel about 6,300
+     - ``signoff/core.toml``: 61,854 um2 (216.5 by 284.5 um). No row holds the area

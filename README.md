@@ -137,12 +137,13 @@ whose tune figures the CI run repeated, and an isf run at tt
 
 | Path | Contents |
 |---|---|
-| `circuits/` | one hand-written SPICE subcircuit a block: xcp, tail, varactor, bank, core, bias, buffer, coil, vco |
+| `circuits/` | one hand-written SPICE subcircuit a block: xcp, tail, varactor, bank, core, varwell, bias, buffer, coil, vco |
+| `layout/` | the Magic scripts that draw the core (`core.tcl` and one a block on `devices.tcl`), `netlist.py`, which merges the extracted fingers for simulation, and `mimcheck.py` |
 | `benches/` | ngspice decks (vco, tune, startup, cv) and the command benches push and isf with their shared runner |
 | `tank/` | ISF, noise and waveform measurement code |
-| `tests/` | pytest known answers, the LC fixture in `cases/`, planted faults in `faults/` |
-| `signoff/` | the configuration, the copies of the locked limits, the pending list, and `extra/crossings.toml` for `make crossings` |
-| `doc/` | design review, design notes, and the plots with `plots.py`, which made them |
+| `tests/` | pytest known answers, the LC fixtures and netlist cases in `cases/`, planted faults in `faults/` |
+| `signoff/` | the configurations of the VCO (kind models) and of the drawn core (kind analog), the copies of the locked limits, the pending list, and `extra/crossings.toml` for `make crossings` |
+| `doc/` | design review, design notes, and the plots with `plots.py` and `layout_plot.py`, which made them |
 
 ## Blocks
 
@@ -150,9 +151,10 @@ whose tune figures the CI run repeated, and an isf run at tt
 |---|---|---|
 | xcp | ntail vss tankp tankn | nfet_01v8_lvt and pfet_01v8_lvt cross-coupled pairs at L = 0.35 um, pfet pair twice the nfet pair |
 | tail | vdd vss pbias en ntail start | pfet_01v8 current source at L = 2 um, 4 Mohm and 10 pF gate filter, en steering between core and dummy, start timer and filter bypass |
-| varactor | tankp tankn vtune vbank vdd vss | accumulation-mode pfet_01v8 pair, n-well on vtune with its resistance, gates AC-coupled and biased from a follower of vbank |
+| varactor | tankp tankn wellp welln vbank vdd vss | accumulation-mode pfet_01v8 pair, each side's n-well its own island on a pin, gates AC-coupled and biased from a follower of vbank |
+| varwell | wellp welln vtune | the spreading resistance of the drawn varactor wells to vtune, which extraction cannot carry |
 | bank | tankp tankn b2 b1 b0 vbank vdd vss | three switched cap_mim_m3_1 units, 4:2:1, off and on levels from a follower of vbank, split trim capacitor |
-| core | vdd vss pbias vbank en vtune b2 b1 b0 tankp tankn | xcp, tail, varactor and bank, the cell to be drawn |
+| core | vdd vss pbias vbank en wellp welln b2 b1 b0 tankp tankn | xcp, tail, varactor and bank, the drawn cell |
 | bias | vdd vss iref pbias vbank | cascoded nfet mirror from iref, pfet diode to pbias, the bank level vbank |
 | buffer | vdd vss en in out | AC-coupled self-biased inverter with a power-down footer, and a second inverter |
 | coil | tankp tankn | lumped 2 nH with 308 ohm in parallel (Q = 10 at 2.45 GHz), off-core |
