@@ -611,7 +611,9 @@ Frequency after extraction
   area.
 - Fix: the trim halves shrink from 15.1 to 14.2 um (0.47 to 0.41 pF each). The bottom plate
   crossings of the trim then missed the smaller plates and LVS split two nets, so the halves
-  keep their strip edge and the crossings reach 0.45 um further.
+  keep their strip edge and the crossings reach 0.45 um further. In the CI run of commit
+  49c64a1 the extracted VCO then reads 2.4032 GHz at tt, coverage_high 2.613 GHz and
+  band_overlap 16.0 MHz at ss_hot, and coverage_low 2.284 GHz at ff_cold.
 
 Varactor well resistance as drawn
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

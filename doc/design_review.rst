@@ -222,7 +222,7 @@ a row says otherwise.
      - high
      - Parallel fingers of one size on the same nets merged into one instance with m and mult,
        junction areas kept
-     - ``tests/test_netlist.py``. ``vco`` takes 70 s at tt instead of more than 10 minutes.
+     - ``tests/test_netlist.py``. ``vco`` takes 68 s at tt in the CI run instead of more than 10 minutes.
        signoff matches the merged netlist with the schematic before each bench
    * - A circuit fault inside the core can no longer be simulated
      - medium

@@ -25,54 +25,63 @@ noise, and every such figure is an estimate.
 
 ## Where the design stands
 
-Every figure below is from the schematic with estimated junction areas, because the core is
-not drawn yet. All come from one `.ci/run` (pytest and `signoff run signoff/vco.toml`) on a clean
-clone of commit 05770a5 with an empty HOME, which ended SIGNOFF OPEN. Its two failures,
-kick_agreement and model_agreement, are listed in `signoff/pending`. Phase noise and the 1/f^3
-corner are ISF estimates.
+The core is drawn and extracted, and every VCO bench simulates the extracted core with the bias,
+buffers, coil and varwell as schematics. The extracted figures below come from one `.ci/run`
+(pytest, `make mimcheck`, and `signoff run` on `signoff/core.toml` and `signoff/vco.toml`) on a
+clean clone of commit 49c64a1 with an empty HOME, which ended SIGNOFF PASS for the core and
+SIGNOFF OPEN for the VCO, with only model_agreement failing and listed in `signoff/pending`.
+signoff's own table labels these rows "met on the schematic", because the blocks beside the core
+are not drawn. The schematic figures beside them are from the last run before the core was drawn
+(`.ci/run` on commit 05770a5), whose circuit had trim halves of 15.1 um and a varactor well of
+0.241 squares a finger. Phase noise and the 1/f^3 corner are ISF estimates.
 
-| Row | Limit | tt | Worst corner | Status |
-|---|---|---|---|---|
-| function_tt, frequency at code 100, vtune = vdd/2 | 2.3 to 2.6 GHz | 2.409 | tt only | met |
-| function, buffered swing | at least 90 % of vdd | 105.6 | 101.5 at ff_hot | met |
-| coverage_low | at most 2.3 GHz | 2.191 | 2.282 at ff_cold | met |
-| coverage_high | at least 2.6 GHz | 2.732 | 2.620 at ss_hot | met |
-| band_overlap | at least 10 MHz | 31.5 | 20.7 at ss_hot | met |
-| amplitude_low | at least 0.6 V | 1.031 | 0.860 at ss_hot | met |
-| amplitude_high | at most 1.4 V | 1.064 | 1.131 at ff_cold | met |
-| gm_rp | at least 1.8 | 3.45 | 2.64 at ss_hot | met |
-| startup_time | at most 200 ns | 8.3 | 13.0 at ss_hot | met |
-| phase_noise at 1 MHz, 2.45 GHz | at most -108 dBc/Hz | -118.6 | -118.3 at ff_hot | met |
-| phase_noise_stretch | at most -115 dBc/Hz at tt | -118.6 | tt only | met (stretch) |
-| flicker_corner_stretch | at most 300 kHz at tt | 126 | tt only | met (stretch) |
-| pushing at 2.45 GHz | at most 30 MHz/V | 16.8 | 19.3 at ss_cold | met |
-| supply_current | at most 6 mA at tt | 4.18 | tt only | met |
-| amplitude_mismatch, 20 samples | 0.6 to 1.4 V | 1.007 to 1.069 | tt only | met |
-| asymmetry, duty cycle | 45 to 55 % | 51.3 | 51.5 at ss_cold | met |
-| asymmetry_mismatch, 20 samples | 45 to 55 % | 50.9 to 51.7 | tt only | met |
-| model_agreement | at most 1 % | not built | | pending |
+| Row | Limit | tt, extracted | Worst corner, extracted | Schematic, tt and worst | Status |
+|---|---|---|---|---|---|
+| function_tt, frequency at code 100, vtune = vdd/2 | 2.3 to 2.6 GHz | 2.403 | tt only | 2.409 | met |
+| function, buffered swing | at least 90 % of vdd | 105.6 | 101.5 at ff_hot | 105.6, 101.5 at ff_hot | met |
+| coverage_low | at most 2.3 GHz | 2.198 | 2.284 at ff_cold | 2.191, 2.282 at ff_cold | met |
+| coverage_high | at least 2.6 GHz | 2.709 | 2.613 at ss_hot | 2.732, 2.620 at ss_hot | met |
+| band_overlap | at least 10 MHz | 27.0 | 16.0 at ss_hot | 31.5, 20.7 at ss_hot | met |
+| amplitude_low | at least 0.6 V | 1.026 | 0.848 at ss_hot | 1.031, 0.860 at ss_hot | met |
+| amplitude_high | at most 1.4 V | 1.067 | 1.130 at ff_cold | 1.064, 1.131 at ff_cold | met |
+| gm_rp | at least 1.8 | 3.45 | 2.63 at ss_hot | 3.45, 2.64 at ss_hot | met |
+| startup_time | at most 200 ns | 8.4 | 12.8 at ss_hot | 8.3, 13.0 at ss_hot | met |
+| phase_noise at 1 MHz, 2.45 GHz | at most -108 dBc/Hz | -119.0 | -119.0 at tt | -118.6, -118.3 at ff_hot | met |
+| phase_noise_stretch | at most -115 dBc/Hz at tt | -119.0 | tt only | -118.6 | met (stretch) |
+| flicker_corner_stretch | at most 300 kHz at tt | 96 | tt only | 126 | met (stretch) |
+| pushing at 2.45 GHz | at most 30 MHz/V | 16.2 | 18.6 at ss_cold | 16.8, 19.3 at ss_cold | met |
+| supply_current | at most 6 mA at tt | 4.18 | tt only | 4.18 | met |
+| amplitude_mismatch, 20 samples | 0.6 to 1.4 V | 1.019 to 1.064 | tt only | 1.007 to 1.069 | met |
+| asymmetry, duty cycle | 45 to 55 % | 51.3 | 51.5 at ss_cold | 51.3, 51.5 at ss_cold | met |
+| asymmetry_mismatch, 20 samples | 45 to 55 % | 50.8 to 51.7 | tt only | 50.9 to 51.7 | met |
+| model_agreement | at most 1 % | not built | | | pending |
+| core_gm_rp (`signoff/core.toml`, core alone) | at least 1.8 | 3.46 | 2.63 at ss_hot | 3.46, 2.64 at ss_hot | met |
 
-The project's own rows hold the plan's budgets and the review's cases:
+The core_gm_rp schematic figures are from `signoff sim signoff/core.toml core --schematic` at
+each corner on the current circuit. The project's own rows hold the plan's budgets and the
+review's cases:
 
-| Row | Limit | tt | Worst corner | Status |
-|---|---|---|---|---|
-| varactor_monotonic, reversal of f(vtune) | at most 1 MHz | 0 | 0 everywhere | met |
-| kvco_max, over 0.2 V to vdd - 0.2 V | at most 150 MHz/V | 128.4 | 137.1 at ff_cold | met |
-| oxide, varactors and bank switches | at most 1.98 V | 1.754 | 1.938 at ff_cold | met |
-| tail_gate_settled (vco) | within 1 mV | -0.23 | -0.25 at ss_hot | met |
-| varactor_gates_settled (vco) | within 2 mV | 0.11 | 0.29 at ss_hot | met |
-| tune_gates_settled | within 2 mV | 1.12 | 1.55 at ss_hot | met |
-| tail_headroom, tail Vsd oscillating | at least 0.3 V | 0.610 | 0.390 at ss_cold | met |
-| tail_filter_noise at 1 MHz | at most -10 dB | -12.0 | -11.0 at ff_cold | met |
-| settle_after_ramp, en tied high | at most 400 ns | 256 | 297 at ss_hot | met |
-| settle_after_reference, en high | at most 400 ns | 169 | 209 at ss_hot | met |
-| kick_agreement, two noise kicks | at most 10 % | 0.8 | 10.5 at ss_cold | missed, pending |
+| Row | Limit | tt, extracted | Worst corner, extracted | Schematic, tt and worst | Status |
+|---|---|---|---|---|---|
+| varactor_monotonic, reversal of f(vtune) | at most 1 MHz | 0 | 0 everywhere | 0 everywhere | met |
+| kvco_max, over 0.2 V to vdd - 0.2 V | at most 150 MHz/V | 117.0 | 123.3 at ff_cold | 128.4, 137.1 at ff_cold | met |
+| oxide, varactors and bank switches | at most 1.98 V | 1.754 | 1.939 at ff_cold | 1.754, 1.938 at ff_cold | met |
+| tail_gate_settled (vco) | within 1 mV | -0.24 | -0.26 at ss_hot | -0.23, -0.25 at ss_hot | met |
+| varactor_gates_settled (vco) | within 2 mV | 0.03 | 0.20 at ss_hot | 0.11, 0.29 at ss_hot | met |
+| tune_gates_settled | within 2 mV | 1.21 | 1.51 at ss_hot | 1.12, 1.55 at ss_hot | met |
+| tail_headroom, tail Vsd oscillating | at least 0.3 V | 0.611 | 0.391 at ss_cold | 0.610, 0.390 at ss_cold | met |
+| tail_filter_noise at 1 MHz | at most -10 dB | -12.0 | -11.0 at ff_cold | -12.0, -11.0 at ff_cold | met |
+| settle_after_ramp, en tied high | at most 400 ns | 262 | 304 at ss_hot | 256, 297 at ss_hot | met |
+| settle_after_reference, en high | at most 400 ns | 176 | 216 at ss_hot | 169, 209 at ss_hot | met |
+| kick_agreement, two noise kicks | at most 10 % | 4.9 | 8.8 at ff_hot | 0.8, 10.5 at ss_cold | met |
 
-At tt the phase noise sum is -121.0 dBc/Hz of white device and coil noise weighted by the
-measured ISFs, -122.9 dBc/Hz from the noise of the varactor gates' bias and -130.0 dBc/Hz of
-slow noise through the dc terms of the tank and ntail ISFs, in all -118.6 dBc/Hz. The tank ISF
-has a Gamma_rms of 0.50 and a c0 of -0.50 at tankp, the ntail ISF 0.53 and -1.05. Over the
-corners the total is -118.3 to -119.7 dBc/Hz and the 1/f^3 corner 13 to 292 kHz (ff_cold).
+At tt the phase noise sum is -121.1 dBc/Hz of white device and coil noise weighted by the
+measured ISFs, -123.7 dBc/Hz from the noise of the varactor gates' bias and -131.3 dBc/Hz of
+slow noise through the dc terms of the tank and ntail ISFs, in all -119.0 dBc/Hz. The tank ISF
+has a Gamma_rms of 0.49 and a c0 of -0.48 at tankp, the ntail ISF 0.51 and -1.01. Over the
+corners the total is -119.0 to -120.3 dBc/Hz and the 1/f^3 corner up to 238 kHz (ff_cold). At
+ss_hot the node currents hold no more at 1 MHz than at the carrier, so the isf bench finds no
+slow term there and prints a corner of 0.
 
 ![Tuning curves at tt](doc/tuning.png)
 
@@ -80,40 +89,70 @@ corners the total is -118.3 to -119.7 dBc/Hz and the 1/f^3 corner 13 to 292 kHz 
 
 ![ISF at tt](doc/isf.png)
 
-Kvco at the 2.45 GHz point is 105 MHz/V at tt and 82 to 100 MHz/V elsewhere (push), above the
+Kvco at the 2.45 GHz point is 97 MHz/V at tt and 41 to 87 MHz/V elsewhere (push), above the
 plan's 70 MHz/V, which was set for the body effect of an inversion-mode device that this
-varactor does not have. The frequency moves 38.7 MHz per mA of tail current at tt (27.6 to 43.5
+varactor does not have. The frequency moves 38.4 MHz per mA of tail current at tt (26.0 to 40.2
 over the corners). The tail runs at 3.13 mA with 0.61 V across it at tt and 2.78 mA with 0.39 V
 at ss_cold. With en low and the reference on, the tail runs into its dummy and the VCO draws
 3.5 mA at tt. With en and the reference both low it draws 3.7 uA at tt and 20 uA at ff_hot
-(startup). The planted fault (band MSB and LSB swapped in the bank) was caught by band_overlap
-at every corner.
+(startup). The planted circuit fault (band MSB and LSB swapped where the VCO wires its pins to
+the core) was caught by band_overlap, and the layout fault by LVS.
 
-What is open is listed in `signoff/pending`, which `.ci/run` prints. The core layout, the
-Verilog-A model and two of the planted faults are not built yet, the varactor departs from the
-inversion-mode device that the specification names, and kick_agreement misses at ss_cold.
+What is open is listed in `signoff/pending`, which `.ci/run` prints. The Verilog-A model and
+the fault that must move one of its figures are not built yet, the varactor departs from the
+inversion-mode device that the specification names, and two 'tool:' rows say what the
+extraction cannot carry (the MIM plate overlap and the varactor well resistance).
+
+## Layout
+
+The core is drawn by `layout/core.tcl` from the kit's device generators, one Magic script a
+block, and built by `make layout` (about 10 s). It stacks the bank, the varactor pair, the
+cross-coupled pairs and the tail from the coil's side, with the tank straps on metal5 down the
+axis and the other pins brought in from a channel on the left. The pairs are interdigitated
+with end dummies, the varactor halves and bank units are mirrored about the tank axis, the trim
+capacitor is two halves of opposite orientation, the filter MIM sits over the tail, and each
+varactor n-well is an island of its own on the pins wellp and welln. The core is 216.5 by
+284.5 um, 61,854 um2, of which the tail and its filter take 25,175 um2, the bank 14,440, the
+varactor 10,450 and the pairs 1,088. That is above the 0.03 to 0.045 mm2 that the plan expected.
+
+![Drawn core](doc/layout.png)
+
+`signoff run signoff/core.toml` checks the drawn core (DRC in Magic and KLayout, LVS, and
+core_gm_rp on the extracted core with the coil and bias at every corner) and catches its layout
+fault, a missing via on the varactor's tankn strap, by LVS. The VCO benches simulate
+`build/extracted/core_sim.spice`, which `layout/netlist.py` makes from Magic's netlist by merging
+parallel fingers and taking out the MIM plates' metal4 over metal3 overlap that Magic adds
+beside the kit's model (106.9 fF on a 35 um capacitor, 3.9 to 4.9 % over the cap corners,
+`make mimcheck`). The varactor wells' spreading resistance cannot be extracted, so the cell
+varwell holds it beside the core. Both stand in `signoff/pending` as 'tool:' rows. Extraction
+adds 114 fF of real wiring to the differential tank at tt (core bench, code 100), which the
+trim capacitor takes back.
 
 ## Bench CPU time
 
-One run of each bench at one corner, single-threaded, read from the run folders of the
-first `signoff run` of the revised circuit while eight runs shared the machine's eight cores, so
-they are upper bounds. The isf times were measured once the bench was final.
+One run of each bench at one corner on the extracted core, single-threaded, read from the run
+folders of the CI run named above (first file to last file of each run) while eight runs shared
+the machine's eight cores, so they are upper bounds.
 
 | Bench | Prints | Time per corner |
 |---|---|---|
-| vco | freq_ghz, swing_pct, idd_ma, amp_v, duty_pct, the gates' settling errors | 1 min 20 s |
-| tune | fmin_ghz, fmax_ghz, overlap_mhz, amp_min_v, amp_max_v, Kvco, reversal, oxide | 3 min 40 s |
-| startup | gm_rp, t90_ns for four cases and two kicks, headroom, currents, filter noise | 7 min 10 s |
+| vco | freq_ghz, swing_pct, idd_ma, amp_v, duty_pct, the gates' settling errors | 68 to 74 s (52 to 64 s for each of the 20 mismatch samples) |
+| tune | fmin_ghz, fmax_ghz, overlap_mhz, amp_min_v, amp_max_v, Kvco, reversal, oxide | 3 min 1 s to 3 min 20 s |
+| startup | gm_rp, t90_ns for four cases and two kicks, headroom, currents, filter noise | 6 min 24 s to 6 min 48 s |
 | cv | cv_mid_v, cv_span_ff, cv_reversal_ff, cv_q_mid (no row, not run by signoff) | 1 s |
-| push | pushing_mhz_per_v, kvco_mhz_per_v, dfdi_mhz_per_ma, gate_error_mv | 7 min 20 s |
-| isf | pn_1mhz_dbc, corner_khz, gamma_rms and c0 per node, the parts of the sum | 18 min (17 min 50 s to 19 min 24 s of user time by `/usr/bin/time`, the five corners running at once) |
+| push | pushing_mhz_per_v, kvco_mhz_per_v, dfdi_mhz_per_ma, gate_error_mv | 6 min 31 s to 7 min 15 s |
+| isf | pn_1mhz_dbc, corner_khz, gamma_rms and c0 per node, the parts of the sum | 18 min 44 s to 19 min 1 s |
+| core (`signoff/core.toml`) | tail_ma, tank_pf, gm_rp | 5 to 6 s |
 
-That CI run took 28 min 25 s on eight cores, 196 CPU minutes (`/usr/bin/time`), of which the
-isf bench takes about 90. On two cores it should take about 100 minutes. It was not run there.
+The extracted core is slower to simulate than its schematic (the vco bench took 44 s at tt on
+the schematic), although `layout/netlist.py` merges its 1,152 fingers into 74 instances. That CI
+run took 31 min 31 s on eight cores and 221 CPU minutes (`/usr/bin/time`), of which the isf
+bench takes about 95, a little over the 30 minutes that CI aims at.
 
 ## Setting up and running
 
-The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy and pytest,
+The project needs ngspice 45, Magic, Netgen and KLayout, the sky130A PDK under `$PDK_ROOT`,
+Python 3 with numpy and pytest,
 and `signoff`, the sign-off command of the project, which is installed on the machine and not
 part of this repository. `signoff run` ends with one verdict line, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
@@ -122,14 +161,14 @@ On a fresh machine two commands do all the set-up and the work:
 
 | Command | What it does | Wall time |
 |---|---|---|
-| `make vco` | installs the Python packages, then runs the VCO at the typical corner and prints frequency, amplitude, current and the phase noise estimate | about 20 min (the isf bench) |
-| `.ci/run` | installs make and ngspice from Debian where missing, then `make test`: the Python packages, pytest, `signoff run` on every configuration in `signoff/`, and the pending list | 28 min on eight cores, measured on a clean clone with an empty HOME |
+| `make vco` | installs the Python packages, draws and extracts the core, then runs the VCO at the typical corner and prints frequency, amplitude, current and the phase noise estimate | about 20 min (the isf bench) |
+| `.ci/run` | installs make, ngspice, Magic, Netgen and KLayout from Debian where missing, then `make test`: the Python packages, pytest, the MIM check, the drawn core, `signoff run` on every configuration in `signoff/`, and the pending list | 32 min on eight cores, measured on a clean clone with an empty HOME |
 
 `make plots` redraws the PNG files in `doc/` from the last `signoff run` (it needs matplotlib,
-which CI does not install). The committed plots were made by `python3 doc/plots.py
-build/signoff/vco/spec build/isf/spec` from the first `signoff run` of the revised circuit,
-whose tune figures the CI run repeated, and an isf run at tt
-(`signoff sim signoff/vco.toml isf --corner tt --out build/isf`).
+which CI does not install). The committed tuning, band and ISF plots were made by
+`python3 doc/plots.py build/signoff/vco/spec` from the run folders of the CI run named above, so
+they are extracted figures, and the layout plot by `python3 doc/layout_plot.py` from the GDS
+that `make layout` built from the same commit.
 `make crossings` runs the shortest benches at corners beyond the locked ones (results in
 `doc/design_notes.rst`).
 
