@@ -525,6 +525,31 @@ passives. That setting is held to 2.3 to 2.6 GHz at tt only, and the band plan c
 through the other codes, so it is recorded here and not kept as a row. The tuning range itself
 (``tune``) was not run at the crossings.
 
+On the extracted core, ``make crossings`` (now with ``tune``) was run once more on the
+circuits and layout of commit 49c64a1. Two cases miss, and both are listed in
+``signoff/pending``:
+
+- coverage_low: the lowest frequency is 2.347 GHz at ss, -40 C with low resistors and
+  capacitors and 2.302 GHz at ss, 125 C with low passives. The MIM capacitors of the bank and
+  the varactor coupling follow the cap corner, so the whole band moves with it. The codes still
+  span 2.35 to 2.86 GHz there, so the range is wide enough, but one band plan cannot sit on both
+  cap extremes while ff at -40 C with high passives keeps coverage_high with only 20 MHz
+  (2.620 GHz). ss at 125 C with high passives, which would be the hardest case for
+  coverage_high, was not run. No attempt has been made yet.
+- startup_time: at ss, -40 C and 1.98 V with high passives the bench reads 999 ns after en and
+  after both kicks. The VCO reaches 90 % of its amplitude 8.5 ns after en, with the tail gate
+  0.2 mV from pbias, but the start timer releases the filter bypass 159.8 ns after en, 0.9 ns
+  after the bench's reading window opens, and the bench counts no start-up before the bypass
+  has opened. On the schematic the timer ended in time at every crossing. No attempt has been
+  made yet. The window was left where it is, because moving it would change what the row
+  measures.
+
+Everything else held: gm_rp 2.67 to 4.30, t90 6.4 to 11.7 ns elsewhere, band_overlap at least
+20.7 MHz, Kvco at most 140 MHz/V, oxide at most 1.932 V, amplitude 0.892 to 1.138 V, tail
+headroom at least 0.392 V, settling after a supply ramp at most 292 ns and after a late
+reference at most 206 ns, kicks within 7.5 %. The frequency at code 100 fell to 2.288 GHz with
+ff transistors and high passives, as on the schematic.
+
 Drawn core
 ----------
 

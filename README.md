@@ -101,7 +101,11 @@ the core) was caught by band_overlap, and the layout fault by LVS.
 What is open is listed in `signoff/pending`, which `.ci/run` prints. The Verilog-A model and
 the fault that must move one of its figures are not built yet, the varactor departs from the
 inversion-mode device that the specification names, and two 'tool:' rows say what the
-extraction cannot carry (the MIM plate overlap and the varactor well resistance).
+extraction cannot carry (the MIM plate overlap and the varactor well resistance). Outside the
+locked corners, `make crossings` on the extracted core found coverage_low missed with low
+passives (2.347 GHz at ss and -40 C) and the start timer releasing the filter bypass just after
+the start-up bench's reading window opens at ss, -40 C and 1.98 V with high passives, which the
+bench reads as no start-up. Both are listed.
 
 ## Layout
 
@@ -169,8 +173,8 @@ which CI does not install). The committed tuning, band and ISF plots were made b
 `python3 doc/plots.py build/signoff/vco/spec` from the run folders of the CI run named above, so
 they are extracted figures, and the layout plot by `python3 doc/layout_plot.py` from the GDS
 that `make layout` built from the same commit.
-`make crossings` runs the shortest benches at corners beyond the locked ones (results in
-`doc/design_notes.rst`).
+`make crossings` runs the shortest benches and tune at corners beyond the locked ones (results
+in `doc/design_notes.rst`, about 12 minutes).
 
 ## Files
 
