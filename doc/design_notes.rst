@@ -2,10 +2,11 @@ Design notes
 ============
 
 Each entry is a failure met while building the VCO, with its cause and the fix that was kept.
-Figures name the bench and corner that showed them, and every one is from the schematic. The
-entries up to "Packet breakpoints skipped" belong to the first cut. The rest came with its
-revision after the design review of the first cut, which replaced the fast start, the boost leg
-and the first varactor, so some early fixes no longer stand in the circuit.
+Figures name the bench and corner that showed them. They are from the schematic up to the
+section on the drawn core, whose entries say which netlist each figure comes from. The entries
+up to "Packet breakpoints skipped" belong to the first cut. The rest came with its revision after
+the design review of the first cut, which replaced the fast start, the boost leg and the first
+varactor, so some early fixes no longer stand in the circuit.
 
 Varactor C-V reversed at both ends
 ----------------------------------

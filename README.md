@@ -151,7 +151,12 @@ the machine's eight cores, so they are upper bounds.
 The extracted core is slower to simulate than its schematic (the vco bench took 44 s at tt on
 the schematic), although `layout/netlist.py` merges its 1,152 fingers into 74 instances. That CI
 run took 31 min 31 s on eight cores and 221 CPU minutes (`/usr/bin/time`), of which the isf
-bench takes about 95, a little over the 30 minutes that CI aims at.
+bench takes about 95, a little over the 30 minutes that CI aims at. A second `.ci/run` on a clean
+clone of commit c7bccef, pinned to six cores, repeated every figure exactly in 45 min 39 s. A
+third, of commit 49c64a1 pinned to two cores (taskset) while the others were busy, had finished
+everything but the last two mismatch samples and the fault after 112 minutes, so CI on two cores
+takes about 122 minutes, just over the 120 minutes allowed there. The isf bench's packet runs
+are where time can be saved.
 
 ## Setting up and running
 
