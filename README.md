@@ -153,9 +153,9 @@ the schematic), although `layout/netlist.py` merges its 1,152 fingers into 74 in
 run took 31 min 31 s on eight cores and 221 CPU minutes (`/usr/bin/time`), of which the isf
 bench takes about 95, a little over the 30 minutes that CI aims at. A second `.ci/run` on a clean
 clone of commit c7bccef, pinned to six cores, repeated every figure exactly in 45 min 39 s. A
-third, of commit 49c64a1 pinned to two cores (taskset) while the others were busy, had finished
-everything but the last two mismatch samples and the fault after 112 minutes, so CI on two cores
-takes about 122 minutes, just over the 120 minutes allowed there. The isf bench's packet runs
+third, of commit 49c64a1 pinned to two cores (taskset) while the others were busy, spent
+6,695 s in the VCO's spec check alone and reached the fault's five tune runs after 119 minutes,
+so CI on two cores takes about 129 minutes, over the 120 minutes allowed there. The isf bench's packet runs
 are where time can be saved.
 
 ## Setting up and running
