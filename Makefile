@@ -1,7 +1,7 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps test pytest signoff vco layout mimcheck crossings plots clean
+.PHONY: all deps test pytest signoff vco layout mimcheck crossings plots records model-sweep model-settle clean
 
 all: vco
 
@@ -51,6 +51,22 @@ test: deps pytest mimcheck signoff
 CROSSINGS := ss_cold_lowrc,ss_hot_lowrc,ff_hot_lowv,ff_cold_highrc,ss_cold_highv
 crossings: deps layout
 	signoff sim signoff/extra/crossings.toml vco startup tune cv --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# long records of the model, fitted by the model bench at tt, into doc/records (not run by CI)
+MODEL_RUN := build/vco/model
+MODEL_PARAMS := $(MODEL_RUN)/spec/model/tt/model_params.json
+
+$(MODEL_PARAMS): build/extracted/core_sim.spice $(wildcard model/*.va model/*.py benches/*.py circuits/*.spice)
+	signoff sim signoff/vco.toml model --corner tt --samples 0 --out $(MODEL_RUN)
+	test -s $@
+
+model-sweep: $(MODEL_PARAMS)
+	python3 -m model.records sweep $(MODEL_PARAMS)
+
+model-settle: $(MODEL_PARAMS)
+	python3 -m model.records settle $(MODEL_PARAMS)
+
+records: model-sweep model-settle
 
 plots: layout
 	python3 doc/plots.py

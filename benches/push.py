@@ -11,7 +11,7 @@ NTAIL = "xvco.xcore.ntail"
 
 def settled(name, setting, extra=""):
     """Frequency of one run, which vcorun refuses while the tail gate or varactor gates are off."""
-    run = vcorun.oscillation(name, setting, step=2e-12, extra=extra)
+    run = vcorun.oscillation(name, setting, extra=extra)
     print(f"gate_error_mv = {run['settling']['gate_error_mv']:.4f}")
     return run["frequency"]
 

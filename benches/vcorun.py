@@ -49,9 +49,15 @@ def vco_subcircuit():
     return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include"))
 
 
-def fixture(vdd, vtune, code):
-    """Sources, loads and the VCO, as benches/vco.sp has them."""
-    bits = [(code >> bit) & 1 for bit in (2, 1, 0)]
+def fixture(vdd, vtune, code, tune=None, bits=None, tune_ohms=1000):
+    """Sources, loads and the VCO, as benches/vco.sp has them.
+
+    tune and bits replace the dc values of the vtune source and the three bit sources (b2, b1, b0)
+    with source texts such as a PWL, for runs that step through settings.
+    """
+    levels = [(code >> bit) & 1 for bit in (2, 1, 0)]
+    tune = f"{vtune}" if tune is None else tune
+    bits = [f"{level * vdd}" for level in levels] if bits is None else list(bits)
     return f"""
 vsup sup 0 {vdd}
 rsup sup vdd 0.5
@@ -61,14 +67,14 @@ iref refsup iref {{iref}}
 rref refsup iref 1meg
 ven enr 0 dc {vdd} pulse(0 {vdd} 1n 100p 100p 1 2)
 ren enr en 1k
-vtun tunr 0 {vtune}
-rtun tunr vtune 1k
+vtun tunr 0 {tune}
+rtun tunr vtune {tune_ohms}
 ctun vtune 0 50p
-vb2 b2r 0 {bits[0] * vdd}
+vb2 b2r 0 {bits[0]}
 rb2 b2r b2 1k
-vb1 b1r 0 {bits[1] * vdd}
+vb1 b1r 0 {bits[1]}
 rb1 b1r b1 1k
-vb0 b0r 0 {bits[2] * vdd}
+vb0 b0r 0 {bits[2]}
 rb0 b0r b0 1k
 
 xvco vdd 0 iref en vtune b2 b1 b0 outp outn vco

@@ -681,3 +681,45 @@ Kick agreement on the extracted core
 - Cause: nothing was changed for it. The two kicks still give t90 about a nanosecond apart, and
   the spread moves with the tank's capacitance, so the row now holds with little margin and may
   miss again when the tank moves.
+
+Model and its fit
+-----------------
+
+``model/vco.va`` is fitted in each run of the ``model`` bench to one transient of the whole VCO
+with the extracted core: codes 000 and 111 at five vtune levels for the fit, codes 010 and 101 at
+the four levels between them held out. The entries below are the failures met on the way.
+
+Model phase without an operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: the model's transient stopped at its initial operating point with a singular matrix.
+- Cause: a phase that is only integrated has no dc solution, and ngspice 45 evaluates the
+  transient's own operating point with ``analysis("static")`` false, so that test alone does not
+  catch it.
+- Fix: the phase is also held at zero while ``$abstime`` is zero. The envelope then starts at
+  its settled value, so a run with en high begins oscillating at full amplitude.
+
+Gates unsettled after three bits switch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: ``model`` refused its reading 28 ns after the code stepped from 000 to 111 at vtune 0,
+  with the varactor gates 3.4 mV (ss_cold) and 5.4 mV (ss_hot) off vgb against its 2 mV check.
+  tt and the ff corners passed.
+- Cause: the tune bench steps one bit at a time in Gray order, 14 ns apart. Here all three bits
+  switch at once, so the tank's common mode moves further and the gates recover over more of
+  their 12 ns time constant.
+- Fix: 56 ns after each code step. Every reading then passed at all five corners.
+
+CI over two hours on two cores
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: the ``.ci/run`` of the drawn core took about 129 minutes on two cores, against 120, and
+  the model bench and its fault add about 13 CPU minutes.
+- Cause: the ``push`` bench ran its six readings at a 2 ps largest step, 43 to 53 s each at tt,
+  while ngspice's own error control already holds the step near 2 ps at 5 ps (30,005 points in
+  60 ns of the vco bench). The ISF packet runs, about 100 s each, are most of the rest, and each
+  must settle from the operating point (see "Packet runs resumed at the wrong temperature").
+- Fix: ``push`` takes the 5 ps step of the other command runs, 20 to 27 s a reading. Pushing read
+  16.14 against 16.16 MHz/V at tt and 18.51 against 18.57 MHz/V at ss_cold, Kvco 96.5 against
+  96.7 MHz/V at tt (one ``push`` run at each step). The second circuit fault is caught at the
+  vco bench's supply_current, a tt-only row, so it costs one short run.
