@@ -723,3 +723,5 @@ CI over two hours on two cores
   16.14 against 16.16 MHz/V at tt and 18.51 against 18.57 MHz/V at ss_cold, Kvco 96.5 against
   96.7 MHz/V at tt (one ``push`` run at each step). The second circuit fault is caught at the
   vco bench's supply_current, a tt-only row, so it costs one short run.
+- Still over: ``.ci/run`` of commit e07dd78 on two cores took 2 h 11 min (245 CPU minutes),
+  green. The isf packet runs and the 2.45 GHz searches of isf and push are left to cut.

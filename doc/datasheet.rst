@@ -1,0 +1,489 @@
+Pith-Tank datasheet
+===================
+
+Pith-Tank is a 2.4 GHz complementary LC voltage-controlled oscillator, hard IP for the radio of a
+SKY130 sensor chip. Cross-coupled nfet_01v8_lvt and pfet_01v8_lvt pairs at L = 0.35 um drive a
+tank of a 2 nH differential coil, a 3-bit binary cap_mim_m3_1 bank and an AC-coupled
+accumulation-mode varactor pair. A filtered pfet_01v8 tail sets the current from a reference of
+50 uA, and two self-biased inverters per side buffer the tank to rail-to-rail outputs. The band
+code and vtune together cover 2.3 to 2.6 GHz at every corner, and the phase noise at 1 MHz from
+2.45 GHz is estimated at -119 to -120 dBc/Hz from the measured impulse sensitivity function
+(ISF).
+
+The core (pairs, tail, varactor pair, bank) is drawn and extracted. The bias mirror, the
+buffers, the varactor wells' spreading resistance and the coil are schematics or models beside
+it. Unless a figure says otherwise it comes from the extracted core in that circuit.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Range
+     - Function
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+     - core, bias and buffer supply
+   * - vss
+     - ground
+     - 0 V
+     - also the substrate and the varactors' p+ diffusions
+   * - iref
+     - current input
+     - 45 to 55 uA into the pin
+     - reference of the bias mirror, from a source referred to vdd; the pin sits near 0.8 V
+   * - en
+     - digital input
+     - 0 or vdd
+     - high runs the oscillator; low steers the tail into a dummy and powers the buffers down
+   * - vtune
+     - analog input
+     - 0 to vdd
+     - varactor n-wells; frequency rises with vtune
+   * - b2, b1, b0
+     - digital inputs
+     - 0 or vdd
+     - band code, b2 the MSB; each step adds bank capacitance and lowers the frequency
+   * - outp, outn
+     - outputs
+     - 0 to vdd
+     - buffered tankp and tankn, for a divider input of about 20 fF
+
+The tank nodes tankp and tankn are the core's metal5 straps, where the off-core coil (2 nH
+differential, Q of 10 at 2.45 GHz, Rp of 308 ohm) connects. No other load may be placed on them.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - vdd
+     - Temperature
+     - Resistors and capacitors
+     - iref
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 C
+     - typical
+     - 50 uA
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+     - 45 uA
+   * - ss_hot
+     - ss
+     - 1.62 V
+     - 125 C
+     - high
+     - 45 uA
+   * - ff_cold
+     - ff
+     - 1.98 V
+     - -40 C
+     - low
+     - 55 uA
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 125 C
+     - low
+     - 55 uA
+
+Enable and power-up
+-------------------
+
+With en low and the reference on, the tail current runs into a dummy, the buffers' footers are
+open and their first stages are held high, so outp and outn sit low. The VCO then draws about
+3.5 mA at tt. With en and iref both low it draws 3.7 uA at tt and 20 uA at ff_hot.
+
+When en rises, a start timer bypasses the tail gate filter and holds the varactor gates on
+their bias for 140 to 160 ns, so the tail current is on at once. The differential amplitude
+reaches 90 % of its final value within 8.4 ns at tt and 12.8 ns at ss_hot, and every figure
+below is read after 180 ns. The bias settles within 262 ns (tt) to 304 ns (ss_hot) of a 100 ns
+supply ramp with en tied high, and within 176 ns (tt) to 216 ns (ss_hot) when the reference
+starts after en. The band code and vtune may change at any time. A code step settles within one cycle in the model, and the
+transistor benches allow 14 ns for a one-bit step and 56 ns for a three-bit step before a
+reading.
+
+Results
+-------
+
+The figures below are from one ``.ci/run`` on a clean clone of commit e07dd78 with an empty
+HOME, which ended SIGNOFF PASS for ``signoff/core.toml`` and ``signoff/vco.toml``. They are
+extracted figures (the core extracted, the blocks beside it schematics), typed out of that run's
+``values.csv`` by ``doc/results_table.py``. Where a bench reads a row several times at a corner
+(startup_time after the first enable, after a 30 ns low pulse on en, and from a second kick)
+the worst is shown.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - function_tt
+     - 2.3 to 2.6 GHz
+     - 2.403
+     - 
+     - 
+     - 
+     - 
+   * - function
+     - at least 90 % of vdd
+     - 105.6
+     - 108.2
+     - 105.3
+     - 104
+     - 101.5
+   * - coverage_low
+     - at most 2.3 GHz
+     - 2.198
+     - 2.148
+     - 2.111
+     - 2.284
+     - 2.249
+   * - coverage_high
+     - at least 2.6 GHz
+     - 2.709
+     - 2.686
+     - 2.613
+     - 2.793
+     - 2.721
+   * - band_overlap
+     - at least 10 MHz
+     - 27.03
+     - 17.39
+     - 16
+     - 37.53
+     - 33.28
+   * - amplitude_low
+     - at least 0.6 V peak, differential
+     - 1.026
+     - 1.025
+     - 0.8477
+     - 1.121
+     - 0.9268
+   * - amplitude_high
+     - at most 1.4 V peak, differential
+     - 1.067
+     - 1.089
+     - 0.9575
+     - 1.13
+     - 0.9691
+   * - gm_rp
+     - at least 1.8
+     - 3.451
+     - 3.621
+     - 2.634
+     - 4.313
+     - 2.867
+   * - startup_time
+     - at most 200 ns
+     - 8.434
+     - 9.179
+     - 12.8
+     - 5.916
+     - 9.983
+   * - phase_noise
+     - at most -108 dBc/Hz
+     - -119
+     - -120.2
+     - -119.8
+     - -119.5
+     - -119.8
+   * - phase_noise_stretch (stretch)
+     - at most -115 dBc/Hz
+     - -119
+     - 
+     - 
+     - 
+     - 
+   * - flicker_corner_stretch (stretch)
+     - at most 300 kHz
+     - 96.1
+     - 
+     - 
+     - 
+     - 
+   * - pushing
+     - at most 30 MHz/V
+     - 16.14
+     - 18.51
+     - 15.26
+     - 12.78
+     - 8.843
+   * - supply_current
+     - at most 6 mA
+     - 4.175
+     - 
+     - 
+     - 
+     - 
+   * - amplitude_mismatch
+     - 0.6 to 1.4 V peak, differential
+     - 
+     - 
+     - 
+     - 
+     - 
+   * - asymmetry
+     - 45 to 55 %
+     - 51.3
+     - 51.54
+     - 50.88
+     - 51.28
+     - 51.3
+   * - asymmetry_mismatch
+     - 45 to 55 %
+     - 
+     - 
+     - 
+     - 
+     - 
+   * - model_agreement
+     - at most 1 %
+     - 0.0853
+     - 0.0861
+     - 0.096
+     - 0.0952
+     - 0.1358
+   * - varactor_monotonic
+     - at most 1 MHz
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - kvco_max
+     - at most 150 MHz/V
+     - 117
+     - 120.4
+     - 112.1
+     - 123.3
+     - 120.5
+   * - oxide
+     - at most 1.98 V
+     - 1.754
+     - 1.575
+     - 1.562
+     - 1.939
+     - 1.932
+   * - tail_gate_settled
+     - -1 to 1 mV
+     - -0.2378
+     - -0.2197
+     - -0.2644
+     - -0.2404
+     - -0.2471
+   * - varactor_gates_settled
+     - -2 to 2 mV
+     - 0.0325
+     - 0.0184
+     - 0.2022
+     - 0.0931
+     - 0.0732
+   * - tune_gates_settled
+     - -2 to 2 mV
+     - 1.213
+     - 1.386
+     - 1.512
+     - 0.8023
+     - 0.7905
+   * - tail_headroom
+     - at least 0.3 V
+     - 0.6105
+     - 0.3913
+     - 0.4497
+     - 0.7886
+     - 0.8546
+   * - tail_filter_noise
+     - at most -10 dB
+     - -11.98
+     - -11.84
+     - -12.83
+     - -11.01
+     - -12.09
+   * - settle_after_ramp
+     - at most 400 ns
+     - 262.3
+     - 296.2
+     - 304.2
+     - 238.1
+     - 248
+   * - settle_after_reference
+     - at most 400 ns
+     - 175.6
+     - 177.7
+     - 216.4
+     - 140.3
+     - 175.4
+   * - kick_agreement
+     - at most 10 %
+     - 4.898
+     - 5.009
+     - 4.09
+     - 0.1703
+     - 8.839
+
+The rows are the specification's and the project's own. function_tt, supply_current and the
+phase noise stretch rows are judged at tt only. amplitude_mismatch and asymmetry_mismatch are
+ranges over 20 fixed-seed mismatch samples at tt. Phase noise and the 1/f^3 corner are ISF
+estimates at the band code and vtune that give 2.45 GHz at each corner. signoff's own report
+labels every row "met on the schematic", because the blocks beside the core are schematics.
+
+Typical curves
+--------------
+
+.. figure:: tuning.png
+
+   Frequency against vtune of every band code at tt, at ss_hot (the highest code lowest) and at
+   ff_cold (the lowest code highest). Extracted, tune bench of the CI run of e07dd78. The grey
+   band is 2.3 to 2.6 GHz.
+
+.. figure:: bands.png
+
+   Range of each band code at the same corners. Extracted, tune bench of the same run.
+
+.. figure:: phase_noise.png
+
+   Phase noise against offset at 2.45 GHz, ISF estimate. The isf bench gives each term at
+   1 MHz; the white and varactor gate terms are drawn with a 1/f^2 slope and the slow term
+   with 1/f^3, so away from 1 MHz the curves are an extrapolation. Extracted, isf bench of the
+   CI run of e07dd78.
+
+.. figure:: isf.png
+
+   ISF of tankp and of the tail node ntail at tt, from charge packets at 32 phases. Extracted,
+   isf bench of the CI run of e07dd78.
+
+.. figure:: startup.png
+
+   Differential tank voltage after en rises at 1 ns, at tt, code 000 and vtune 0 (model bench's
+   transistor run, extracted, CI run of e07dd78). The bench's current kick at 5 ns starts the
+   oscillation. The dashed line is the model's envelope with the time constant fitted in the
+   same run.
+
+.. figure:: layout.png
+
+   The drawn core, plotted by ``doc/layout_plot.py`` from the GDS that ``make layout`` builds.
+
+Area
+----
+
+The core is 216.5 by 284.5 um, 61,854 um2: the tail and its gate filter 25,175 um2, the bank
+14,440, the varactor pair 10,450, the pairs 1,088 and the pin channel about 6,300. The coil is
+not included.
+
+Behavioural model
+-----------------
+
+``model/vco.va`` is a Verilog-A model for OpenVAF with the IP's pins. Its tank capacitance is a
+fixed part, one step a band code and a tanh of vtune, with the frequency from the coil's 2 nH.
+Its amplitude is a plane in band code and vtune, and it follows en through a first-order
+envelope. The phase is a state integrated with ``ddt`` and read through a cosine, so the model
+has no events. outp and outn carry the buffered outputs' fundamental about vdd/2, and the
+supply and iref pins draw the fitted currents.
+
+The ``model`` bench fits it at each corner to one transient of the VCO with the extracted core
+(codes 000 and 111 at vtune 0, vdd/4, vdd/2, 3vdd/4 and vdd), then runs the compiled model in
+ngspice at codes 010 and 101 with vtune at vdd/8, 3vdd/8, 5vdd/8 and 7vdd/8 and compares its
+frequency with the transistor readings there (model_agreement).
+
+Fitted figures of the same CI run, from the model bench's log at each corner (also typed out by
+``doc/results_table.py``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - largest frequency error, held-out settings (%)
+     - 0.0853
+     - 0.0861
+     - 0.096
+     - 0.0952
+     - 0.1358
+   * - largest frequency error, fitted settings (%)
+     - 0.0588
+     - 0.0368
+     - 0.0606
+     - 0.0718
+     - 0.0731
+   * - Kvco at code 100, vdd/2 (MHz/V)
+     - 74.4
+     - 86.25
+     - 69
+     - 74.23
+     - 53.03
+   * - band step from 011 to 100 at vdd/2 (MHz)
+     - 59.47
+     - 63.29
+     - 59.65
+     - 58.29
+     - 54.67
+   * - differential amplitude at code 100, vdd/2 (V)
+     - 1.045
+     - 1.053
+     - 0.8996
+     - 1.126
+     - 0.946
+   * - start-up time constant (ns)
+     - 2.542
+     - 2.468
+     - 2.915
+     - 2.131
+     - 2.865
+
+The model leaves out phase noise and jitter, supply pushing and the tail current's effect on
+frequency, the start timer and the bias settling after en, the harmonics and edges of the
+buffered outputs, and any dependence on vdd, temperature and iref within a corner: it holds
+only for the corner it was fitted at. Its start-up is a single time constant from en, where the
+circuit waits for a kick and then grows.
+
+``make records`` fits it at tt and keeps two long records in ``doc/records``: the tuning curves
+of every code at vdd/64 steps (``sweep``) and the settling of a code step from 011 to 100
+(``settle``).
+
+.. figure:: records/sweep.png
+
+   Tuning curves of every band code from the model, fitted at tt by ``make records`` on the
+   working tree of commit d89d20f (model figures, not transistors).
+
+Known limits and departures
+---------------------------
+
+These stand in ``signoff/pending``, which CI prints:
+
+- The varactor is an accumulation-mode pfet_01v8 pair with its n-wells on vtune, not the
+  inversion-mode pair that the specification names. Three recorded attempts found no gate bias
+  that keeps its oxide within 1.98 V and still tunes over most of the supply, and the inversion
+  device's body effect added 28 to 45 MHz/V of pushing.
+- Magic's extraction counts the metal4 over metal3 overlap inside each MIM capacitor beside the
+  kit's model (3.9 to 4.9 %). The VCO benches take it out of the netlist, while the core's own
+  configuration judges Magic's netlist as it is.
+- The varactor wells' spreading resistance (0.438 squares a finger, about 5 ohm a side at tt)
+  cannot be extracted and sits in a model cell beside the core.
+- Outside the locked corners, coverage_low misses with low passives at ss (2.347 GHz at -40 C,
+  2.302 GHz at 125 C), and at ss, -40 C, 1.98 V with high passives the start timer releases just
+  after the start-up bench's reading window opens, which the bench reads as no start-up.
+
+Beyond that list, the core's area is above the 0.03 to 0.045 mm2 that the plan expected, and
+kick_agreement holds with little margin.

@@ -4,7 +4,9 @@ Pith-Tank is a 2.4 GHz complementary LC VCO, hard IP for the radio of a SKY130 s
 runs from 1.62 to 1.98 V over -40 to 125 C and covers 2.3 to 2.6 GHz with a 3-bit capacitor bank
 and a varactor pair. The design is led by the impulse sensitivity function (ISF). Phase noise is
 estimated from the ISF measured on the transistor circuit and from the cyclostationary device
-noise, and every such figure is an estimate.
+noise, and every such figure is an estimate. A Verilog-A model, fitted to the extracted circuit
+at each corner, stands in for it in long records. `doc/datasheet.rst` describes the IP as a user
+sees it.
 
 ```
               vdd ───────────────────┬─────────────────────────────┐
@@ -28,9 +30,11 @@ noise, and every such figure is an estimate.
 The core is drawn and extracted, and every VCO bench simulates the extracted core with the bias,
 buffers, coil and varwell as schematics. The extracted figures below come from one `.ci/run`
 (pytest, `make mimcheck`, and `signoff run` on `signoff/core.toml` and `signoff/vco.toml`) on a
-clean clone of commit 49c64a1 with an empty HOME, which ended SIGNOFF PASS for the core and
-SIGNOFF OPEN for the VCO, with only model_agreement failing and listed in `signoff/pending`.
-signoff's own table labels these rows "met on the schematic", because the blocks beside the core
+clean clone of commit e07dd78 with an empty HOME, pinned to six cores, which ended SIGNOFF PASS
+for both configurations. Every row is met at every corner, and both circuit faults and the
+layout fault were caught. Every figure but pushing is identical to the run of commit 49c64a1
+before the model came (values.csv compared); pushing moved by at most 0.06 MHz/V with the push
+bench's step. signoff's own table labels these rows "met on the schematic", because the blocks beside the core
 are not drawn. The schematic figures beside them are from the last run before the core was drawn
 (`.ci/run` on commit 05770a5), whose circuit had trim halves of 15.1 um and a varactor well of
 0.241 squares a finger. Phase noise and the 1/f^3 corner are ISF estimates.
@@ -49,12 +53,12 @@ are not drawn. The schematic figures beside them are from the last run before th
 | phase_noise at 1 MHz, 2.45 GHz | at most -108 dBc/Hz | -119.0 | -119.0 at tt | -118.6, -118.3 at ff_hot | met |
 | phase_noise_stretch | at most -115 dBc/Hz at tt | -119.0 | tt only | -118.6 | met (stretch) |
 | flicker_corner_stretch | at most 300 kHz at tt | 96 | tt only | 126 | met (stretch) |
-| pushing at 2.45 GHz | at most 30 MHz/V | 16.2 | 18.6 at ss_cold | 16.8, 19.3 at ss_cold | met |
+| pushing at 2.45 GHz | at most 30 MHz/V | 16.1 | 18.5 at ss_cold | 16.8, 19.3 at ss_cold | met |
 | supply_current | at most 6 mA at tt | 4.18 | tt only | 4.18 | met |
 | amplitude_mismatch, 20 samples | 0.6 to 1.4 V | 1.019 to 1.064 | tt only | 1.007 to 1.069 | met |
 | asymmetry, duty cycle | 45 to 55 % | 51.3 | 51.5 at ss_cold | 51.3, 51.5 at ss_cold | met |
 | asymmetry_mismatch, 20 samples | 45 to 55 % | 50.8 to 51.7 | tt only | 50.9 to 51.7 | met |
-| model_agreement | at most 1 % | not built | | | pending |
+| model_agreement, held-out settings | at most 1 % | 0.085 | 0.136 at ff_hot | not run | met |
 | core_gm_rp (`signoff/core.toml`, core alone) | at least 1.8 | 3.46 | 2.63 at ss_hot | 3.46, 2.64 at ss_hot | met |
 
 The core_gm_rp schematic figures are from `signoff sim signoff/core.toml core --schematic` at
@@ -83,24 +87,59 @@ corners the total is -119.0 to -120.3 dBc/Hz and the 1/f^3 corner up to 238 kHz 
 ss_hot the node currents hold no more at 1 MHz than at the carrier, so the isf bench finds no
 slow term there and prints a corner of 0.
 
-![Tuning curves at tt](doc/tuning.png)
+![Tuning curves at tt, ss_hot and ff_cold](doc/tuning.png)
 
 ![Band ranges](doc/bands.png)
 
 ![ISF at tt](doc/isf.png)
 
+![Phase noise against offset, ISF estimate](doc/phase_noise.png)
+
+![Start-up after en at tt](doc/startup.png)
+
 Kvco at the 2.45 GHz point is 97 MHz/V at tt and 41 to 87 MHz/V elsewhere (push), above the
 plan's 70 MHz/V, which was set for the body effect of an inversion-mode device that this
-varactor does not have. The frequency moves 38.4 MHz per mA of tail current at tt (26.0 to 40.2
+varactor does not have. The frequency moves 38.3 MHz per mA of tail current at tt (26.0 to 40.2
 over the corners). The tail runs at 3.13 mA with 0.61 V across it at tt and 2.78 mA with 0.39 V
 at ss_cold. With en low and the reference on, the tail runs into its dummy and the VCO draws
 3.5 mA at tt. With en and the reference both low it draws 3.7 uA at tt and 20 uA at ff_hot
-(startup). The planted circuit fault (band MSB and LSB swapped where the VCO wires its pins to
-the core) was caught by band_overlap, and the layout fault by LVS.
+(startup).
 
-What is open is listed in `signoff/pending`, which `.ci/run` prints. The Verilog-A model and
-the fault that must move one of its figures are not built yet, the varactor departs from the
-inversion-mode device that the specification names, and two 'tool:' rows say what the
+Three planted faults were caught in the CI run. The band MSB and LSB swapped where the VCO wires
+its pins to the core fails band_overlap at every corner, as no value: the tune bench refuses
+its readings because the swapped steps leave the varactor gates 2.7 mV off their bias at tt,
+and the frequencies it logged run out of code order (001 below 010, 100 above 011). The bias mirror's output
+leg drawn with 30 fingers instead of 15 fails supply_current, 7.05 mA at tt. It also moves the
+model: the model bench at tt on a patched copy (outside CI) fitted an amplitude of 1.518 V
+instead of 1.045 V, a Kvco of 61.9 instead of 74.4 MHz/V and a band step of 53.4 instead of
+59.5 MHz, and still agreed with the transistors within 0.07 %. The layout fault, a missing via
+on the varactor's tankn strap, is caught by LVS in `signoff/core.toml`.
+
+## Model
+
+`model/vco.va` is a Verilog-A model of the whole IP for OpenVAF, with the IP's pins. The tank
+capacitance is a fixed part, one step a band code and a tanh of vtune, the frequency follows
+from the coil's 2 nH, the amplitude is a plane in code and vtune, en drives a first-order
+envelope, and the phase is a state integrated with `ddt` and read through a cosine, with no
+events. The `model` bench runs one transient of the VCO with the extracted core at each corner,
+reads codes 000 and 111 at five vtune levels for the fit and codes 010 and 101 at the four
+levels between them as held-out settings, fits the model (`model/fit.py`), compiles it, runs it
+in ngspice at the held-out settings and prints the largest frequency error as model_agreement.
+
+| Fitted figure (CI run above) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| frequency error, held-out settings (%) | 0.085 | 0.086 | 0.096 | 0.095 | 0.136 |
+| frequency error, fitted settings (%) | 0.059 | 0.037 | 0.061 | 0.072 | 0.073 |
+| Kvco at code 100, vdd/2 (MHz/V) | 74.4 | 86.3 | 69.0 | 74.2 | 53.0 |
+| band step from 011 to 100 (MHz) | 59.5 | 63.3 | 59.7 | 58.3 | 54.7 |
+| amplitude at code 100, vdd/2 (V) | 1.045 | 1.053 | 0.900 | 1.126 | 0.946 |
+
+The model leaves out phase noise, pushing, the start timer, the outputs' harmonics and any
+change of vdd, temperature or iref within a corner. `tests/test_model.py` checks the compiled
+model against its equations and runs its phase over 1000 cycles without drift.
+
+What is open is listed in `signoff/pending`, which `.ci/run` prints. The varactor departs from
+the inversion-mode device that the specification names, and two 'tool:' rows say what the
 extraction cannot carry (the MIM plate overlap and the varactor well resistance). Outside the
 locked corners, `make crossings` on the extracted core found coverage_low missed with low
 passives (2.347 GHz at ss and -40 C) and the start timer releasing the filter bypass just after
@@ -135,33 +174,35 @@ trim capacitor takes back.
 ## Bench CPU time
 
 One run of each bench at one corner on the extracted core, single-threaded, read from the run
-folders of the CI run named above (first file to last file of each run) while eight runs shared
-the machine's eight cores, so they are upper bounds.
+folders of the CI run named above (first file to last file of each run), while six runs shared
+six cores and a second CI run used the other two, so they are upper bounds.
 
 | Bench | Prints | Time per corner |
 |---|---|---|
-| vco | freq_ghz, swing_pct, idd_ma, amp_v, duty_pct, the gates' settling errors | 68 to 74 s (52 to 64 s for each of the 20 mismatch samples) |
-| tune | fmin_ghz, fmax_ghz, overlap_mhz, amp_min_v, amp_max_v, Kvco, reversal, oxide | 3 min 1 s to 3 min 20 s |
-| startup | gm_rp, t90_ns for four cases and two kicks, headroom, currents, filter noise | 6 min 24 s to 6 min 48 s |
+| vco | freq_ghz, swing_pct, idd_ma, amp_v, duty_pct, the gates' settling errors | 62 to 66 s (70 to 80 s for each of the 20 mismatch samples) |
+| tune | fmin_ghz, fmax_ghz, overlap_mhz, amp_min_v, amp_max_v, Kvco, reversal, oxide | 3 min 3 s to 3 min 14 s |
+| startup | gm_rp, t90_ns after enable, after an en pulse and from a second kick, headroom, currents, filter noise | 7 min 2 s to 7 min 21 s |
 | cv | cv_mid_v, cv_span_ff, cv_reversal_ff, cv_q_mid (no row, not run by signoff) | 1 s |
-| push | pushing_mhz_per_v, kvco_mhz_per_v, dfdi_mhz_per_ma, gate_error_mv | 6 min 31 s to 7 min 15 s |
-| isf | pn_1mhz_dbc, corner_khz, gamma_rms and c0 per node, the parts of the sum | 18 min 44 s to 19 min 1 s |
+| push | pushing_mhz_per_v, kvco_mhz_per_v, dfdi_mhz_per_ma, gate_error_mv | 4 min 27 s to 6 min 23 s |
+| isf | pn_1mhz_dbc, corner_khz, gamma_rms and c0 per node, the parts of the sum | 20 min 59 s to 23 min 23 s |
+| model | freq_error_pct, fit_error_pct, kvco_mhz_per_v, band_step_mhz, amplitude_v, tau_start_ns | 2 min 19 s to 2 min 27 s |
 | core (`signoff/core.toml`) | tail_ma, tank_pf, gm_rp | 5 to 6 s |
 
-The extracted core is slower to simulate than its schematic (the vco bench took 44 s at tt on
-the schematic), although `layout/netlist.py` merges its 1,152 fingers into 74 instances. That CI
-run took 31 min 31 s on eight cores and 221 CPU minutes (`/usr/bin/time`), of which the isf
-bench takes about 95, a little over the 30 minutes that CI aims at. A second `.ci/run` on a clean
-clone of commit c7bccef, pinned to six cores, repeated every figure exactly in 45 min 39 s. A
-third, of commit 49c64a1 pinned to two cores (taskset) while the others were busy, spent
-6,695 s in the VCO's spec check alone and reached the fault's five tune runs after 119 minutes,
-so CI on two cores takes about 129 minutes, over the 120 minutes allowed there. The isf bench's packet runs
-are where time can be saved.
+That CI run took 47 min 32 s on six cores and 252 CPU minutes (`/usr/bin/time`), with the
+other two cores busy; the run of commit 49c64a1 before the model took 31 min 31 s and 221 CPU
+minutes on eight idle cores. The push bench now takes the 5 ps step of the other command runs
+(design notes, CI over two hours on two cores), which saves about as much as the model bench
+and its fault add. A second `.ci/run` of the same commit on a clean clone, pinned to cores 0
+and 1 while the six-core run used the rest, was green with an identical values.csv but took
+2 h 11 min 9 s and 245 CPU minutes, with 6,819 s in the VCO's spec check and 948 s in its
+faults. That is 11 minutes over the 120 minutes allowed on two cores, and it is not mended.
+The isf bench's packet runs, about 100 s each, and the 2.45 GHz searches of isf and push, about
+2.5 minutes each a corner, are where more time can be saved.
 
 ## Setting up and running
 
-The project needs ngspice 45, Magic, Netgen and KLayout, the sky130A PDK under `$PDK_ROOT`,
-Python 3 with numpy and pytest,
+The project needs ngspice 45, Magic, Netgen, KLayout and OpenVAF, the sky130A PDK under
+`$PDK_ROOT`, Python 3 with numpy, pytest and matplotlib (`requirements.txt`),
 and `signoff`, the sign-off command of the project, which is installed on the machine and not
 part of this repository. `signoff run` ends with one verdict line, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is on `signoff/pending`.
@@ -171,15 +212,19 @@ On a fresh machine two commands do all the set-up and the work:
 | Command | What it does | Wall time |
 |---|---|---|
 | `make vco` | installs the Python packages, draws and extracts the core, then runs the VCO at the typical corner and prints frequency, amplitude, current and the phase noise estimate | about 20 min (the isf bench) |
-| `.ci/run` | installs make, ngspice, Magic, Netgen and KLayout from Debian where missing, then `make test`: the Python packages, pytest, the MIM check, the drawn core, `signoff run` on every configuration in `signoff/`, and the pending list | 32 min on eight cores, measured on a clean clone with an empty HOME |
+| `.ci/run` | installs make, ngspice, Magic, Netgen and KLayout from Debian where missing (OpenVAF and signoff must be on the machine), then `make test`: the Python packages, pytest, the MIM check, the drawn core, `signoff run` on every configuration in `signoff/`, and the pending list | 47 min on six cores with two busy, 2 h 11 min on two, measured on clean clones with an empty HOME |
 
-`make plots` redraws the PNG files in `doc/` from the last `signoff run` (it needs matplotlib,
-which CI does not install). The committed tuning, band and ISF plots were made by
+`make plots` redraws the PNG files in `doc/` from the last `signoff run`, and
+`python3 doc/results_table.py` types out the datasheet's results tables from its values. The
+committed tuning, band, ISF, phase noise and start-up plots were made by
 `python3 doc/plots.py build/signoff/vco/spec` from the run folders of the CI run named above, so
 they are extracted figures, and the layout plot by `python3 doc/layout_plot.py` from the GDS
-that `make layout` built from the same commit.
+that `make layout` built from the same layout scripts.
 `make crossings` runs the shortest benches and tune at corners beyond the locked ones (results
 in `doc/design_notes.rst`, about 12 minutes).
+`make records` fits the Verilog-A model at tt through the model bench and writes its two long
+records, the tuning curves of every code at vdd/64 steps and the settling of a code step, to
+`doc/records/` (about 3 minutes). The committed records were made that way from commit d89d20f.
 
 ## Files
 
@@ -187,11 +232,12 @@ in `doc/design_notes.rst`, about 12 minutes).
 |---|---|
 | `circuits/` | one hand-written SPICE subcircuit a block: xcp, tail, varactor, bank, core, varwell, bias, buffer, coil, vco |
 | `layout/` | the Magic scripts that draw the core (`core.tcl` and one a block on `devices.tcl`), `netlist.py`, which merges the extracted fingers for simulation, and `mimcheck.py` |
-| `benches/` | ngspice decks (vco, tune, startup, cv) and the command benches push and isf with their shared runner |
+| `benches/` | ngspice decks (vco, tune, startup, cv) and the command benches push, isf and model with their shared runner |
+| `model/` | the Verilog-A model `vco.va`, its fit (`fit.py`), its ngspice runner (`simulate.py`) and the long records (`records.py`) |
 | `tank/` | ISF, noise and waveform measurement code |
 | `tests/` | pytest known answers, the LC fixtures and netlist cases in `cases/`, planted faults in `faults/` |
 | `signoff/` | the configurations of the VCO (kind models) and of the drawn core (kind analog), the copies of the locked limits, the pending list, and `extra/crossings.toml` for `make crossings` |
-| `doc/` | design review, design notes, and the plots with `plots.py` and `layout_plot.py`, which made them |
+| `doc/` | datasheet, design review, design notes, the plots with `plots.py` and `layout_plot.py`, which made them, `results_table.py`, and the model's long records in `records/` |
 
 ## Blocks
 
