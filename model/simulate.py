@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model import fit
 from tank import waveform
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -59,15 +60,12 @@ def equations(params, code, vtune, vdd):
     p = checked_params(params)
     level = lambda volts: 0.5 * (1 + math.tanh((volts - vdd / 2) / p["bit_width"]))
     steady = sum(weight * level(vdd * ((code >> bit) & 1)) for weight, bit in ((4, 2), (2, 1), (1, 0)))
-    capacitance = (p["c_fixed"] + p["c_step"] * steady
-                   + 0.5 * p["c_span"] * (1 - math.tanh((vtune - p["v_mid"]) / p["v_width"]))
-                   + p["c_slope"] * vtune)
+    capacitance = float(fit.capacitance(p, steady, vtune))
     if not capacitance > 0:
         raise ModelError(f"the tank capacitance is {capacitance:.4g} F at code {code:03b}, vtune {vtune} V")
-    amplitude = p["amp0"] + p["amp_code"] * steady + p["amp_vtune"] * vtune
     return {
-        "frequency": 1 / (2 * math.pi * math.sqrt(p["l_tank"] * capacitance)),
-        "amplitude": amplitude,
+        "frequency": float(fit.frequency(p, steady, vtune)),
+        "amplitude": float(fit.amplitude(p, steady, vtune)),
     }
 
 
@@ -244,13 +242,6 @@ def rising_crossings(time, voltage, start=0.0):
         raise ModelError(str(error)) from None
 
 
-def window_mean(time, values, start, stop):
-    inside = (time > start) & (time < stop)
-    span = np.concatenate([[start], time[inside], [stop]])
-    points = np.concatenate([[np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]])
-    return float(np.sum(np.diff(span) * (points[1:] + points[:-1]) / 2) / (stop - start))
-
-
 def measure(waves, index, vdd, settle, cycles):
     """Frequency, tank amplitude, output amplitude and supply current of one point."""
     names = probes(index)
@@ -274,7 +265,7 @@ def measure(waves, index, vdd, settle, cycles):
         "frequency": (edges.size - 1) / (stop - start),
         "amplitude": float(tank_peaks.max()),
         "out_amplitude": float(out_peaks.max() - vdd / 2),
-        "supply": -window_mean(time, waves[names["current"]], start, stop),
+        "supply": -waveform.cycle_mean(time[inside], waves[names["current"]][inside], tank[inside]),
     }
 
 
