@@ -196,6 +196,8 @@ and its fault add. A second `.ci/run` of the same commit on a clean clone, pinne
 and 1 while the six-core run used the rest, was green with an identical values.csv but took
 2 h 11 min 9 s and 245 CPU minutes, with 6,819 s in the VCO's spec check and 948 s in its
 faults. That is 11 minutes over the 120 minutes allowed on two cores, and it is not mended.
+A last `.ci/run` of commit 20c31f7 on eight idle cores was green with the same values.csv in
+38 min 13 s and 244 CPU minutes, 8 minutes over the 30 minutes that CI aims at.
 The isf bench's packet runs, about 100 s each, and the 2.45 GHz searches of isf and push, about
 2.5 minutes each a corner, are where more time can be saved.
 
@@ -212,7 +214,7 @@ On a fresh machine two commands do all the set-up and the work:
 | Command | What it does | Wall time |
 |---|---|---|
 | `make vco` | installs the Python packages, draws and extracts the core, then runs the VCO at the typical corner and prints frequency, amplitude, current and the phase noise estimate | about 20 min (the isf bench) |
-| `.ci/run` | installs make, ngspice, Magic, Netgen and KLayout from Debian where missing (OpenVAF and signoff must be on the machine), then `make test`: the Python packages, pytest, the MIM check, the drawn core, `signoff run` on every configuration in `signoff/`, and the pending list | 47 min on six cores with two busy, 2 h 11 min on two, measured on clean clones with an empty HOME |
+| `.ci/run` | installs make, ngspice, Magic, Netgen and KLayout from Debian where missing (OpenVAF and signoff must be on the machine), then `make test`: the Python packages, pytest, the MIM check, the drawn core, `signoff run` on every configuration in `signoff/`, and the pending list | 38 min on eight cores (commit 20c31f7), 47 min on six with two busy and 2 h 11 min on two (commit e07dd78), measured on clean clones with an empty HOME |
 
 `make plots` redraws the PNG files in `doc/` from the last `signoff run`, and
 `python3 doc/results_table.py` types out the datasheet's results tables from its values. The
