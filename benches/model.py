@@ -20,7 +20,6 @@ CODE_STEP = 56e-9                                   # all three bits switch, and
 TUNE_STEP = 72e-9                                   # gates settle from the well step, as in tune
 WINDOW = 8e-9
 READ_CYCLES = 10
-EDGE = 100e-12
 STEP = 5e-12
 MIDBAND = 4
 
@@ -40,11 +39,7 @@ def schedule(vdd):
 
 def pwl(readings, value):
     """A PWL that holds each reading's value from the previous reading's end."""
-    points = [(0.0, value(readings[0]))]
-    for previous, reading in zip(readings, readings[1:]):
-        if value(reading) != value(previous):
-            points += [(previous[0], value(previous)), (previous[0] + EDGE, value(reading))]
-    return "pwl(" + " ".join(f"{time:.4e} {level:.6g}" for time, level in points) + ")"
+    return vcorun.stepped_pwl([reading[0] for reading in readings], [value(reading) for reading in readings])
 
 
 # TRANSISTOR RUN
@@ -59,7 +54,7 @@ def transistor_readings(vdd):
     watched = [node for _, nodes, target, _ in vcorun.settling() for node in (*nodes, target)]
     probes = ["v(outp)", "v(iref)", "i(vsup)", "i(vref)"]
     stop = readings[-1][0]
-    deck = inject.build_deck(vcorun.header(), circuit, stop, STEP, [*vcorun.TANK, *watched, *probes],
+    deck = inject.build_deck(vcorun.transient_header(), circuit, stop, STEP, [*vcorun.TANK, *watched, *probes],
                              title="model fit readings", initial="op")
     waves = vcorun.run("transistor", deck, stop)
     time = waves["time"]

@@ -7,6 +7,8 @@ from benches import vcorun
 STEP_V = 0.05
 STEP_A = 30e-6
 NTAIL = "xvco.xcore.ntail"
+WINDOW = 10e-9
+TUNE_SETTLE = 40e-9
 
 
 def settled(name, setting, extra=""):
@@ -31,10 +33,16 @@ def main():
     pushing = abs(rails[1] - rails[-1]) / (2 * STEP_V)
 
     # TUNING STEP
-    tuning = {}
-    for sign in (-1, 1):
-        tuning[sign] = settled(f"push_vt{sign:+d}", {"vdd": vdd, "vtune": vtune + sign * STEP_V, "code": code})
-    kvco = abs(tuning[1] - tuning[-1]) / (2 * STEP_V)
+    # One run reads vtune - 50 mV once settled and vtune + 50 mV after the step. The step moves
+    # neither the bias nor the tail gate, and the varactor gates are back within 1 mV of vgb
+    # after 40 ns.
+    low, high = vcorun.stepped("push_vt", vdd, [(code, vtune - STEP_V, vcorun.SETTLE + WINDOW),
+                                                (code, vtune + STEP_V, TUNE_SETTLE + WINDOW)],
+                               window=WINDOW, cycles=20)
+    for reading in (low, high):
+        vcorun.check_settled(reading["label"], reading["settling"])
+        print(f"gate_error_mv = {reading['settling']['gate_error_mv']:.4f}")
+    kvco = abs(high["frequency"] - low["frequency"]) / (2 * STEP_V)
 
     # TAIL CURRENT STEP
     # The extra current into ntail starts with en. Held from the operating point it would leave the

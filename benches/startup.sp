@@ -50,7 +50,10 @@ xlpn ln outn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58
 * TEST CURRENT AND START-UP KICKS
 * itest is zero outside the ac analysis. Both kicks model the coil noise 4kT/Rp = 5.4e-23 A^2/Hz
 * sampled every 10 ps. They draw alternate numbers from one random stream, so the run with the
-* second kick starts from another noise sequence than the run with the first.
+* second kick starts from another noise sequence than the run with the first. Every sample is a
+* breakpoint, after which ngspice restarts its step at a tenth of the gap, so the control section
+* stops both kicks once the tank has grown far above the noise and the runs then take 10 ps
+* steps. Up to there each kick draws the numbers that it drew over the whole run.
 itest tankn tankp dc 0 ac 1
 ikick1 tankp tankn dc 0 trrandom(2 10p 0 {kick1*1.64u} 0)
 ikick2 tankp tankn dc 0 trrandom(2 10p 0 {kick2*1.64u} 0)
@@ -74,6 +77,13 @@ set num_threads=1
 let rp = 308
 let vhalf = @vsup[dc] / 2
 
+* KICK SETTINGS
+* Both kicks stop and restart together, so that they keep drawing in pairs. With the first kick
+* restarted alone, the second kick's run drew the first kick's numbers one sample late.
+compose quiet values 2 1 0 0 0
+compose noisy values 2 10p 0 1.64u 0
+compose silent values 2 10p 0 0 0
+
 * BIAS POINT
 op
 let op_tail_ma = 1000 * i(vcore)
@@ -96,9 +106,28 @@ set op_vsd_v = "$&op1.op_vsd_v"
 * current have stopped moving and the tail gate sits within 3 mV of pbias, because the filter
 * would take hundreds of microseconds to remove a larger error, and the bypass has opened before
 * the window starts. Otherwise it reads 999 ns.
+* The kick is on until 30 ns and from 10 ns before en rises again to 259 ns. A t90 reads 999 ns
+* if the tank is below half of its final amplitude when its kick stops.
 save v(tankp) v(tankn) v(en) v(pbias) v(vddcore) v(xcore.ntail) v(xcore.xtail_drain) v(xcore.xtail_gate) v(xcore.start) i(vcore) i(vbias) i(vsup)
+stop when time > 30n
 tran 10p 430n 0 10p
+alter @ikick1[trrandom] = quiet
+alter @ikick2[trrandom] = quiet
+delete all
+stop when time > 220n
+resume
+alter @ikick1[trrandom] = noisy
+alter @ikick2[trrandom] = silent
+delete all
+stop when time > 259n
+resume
+alter @ikick1[trrandom] = quiet
+alter @ikick2[trrandom] = quiet
+delete all
+resume
 let vd = v(tankp) - v(tankn)
+meas tran close_a max vd from=28n to=30n
+meas tran close_b max vd from=257n to=259n
 let gate_error = v(xcore.xtail_gate) - v(pbias)
 meas tran idle_a avg i(vsup) from=0.2n to=0.9n
 meas tran ten_a when v(en)=vhalf rise=1
@@ -121,8 +150,8 @@ let v90_a = 0.9 * peak_a
 let v90_b = 0.9 * peak_b
 meas tran rise_a when vd=v90_a rise=1
 meas tran rise_b when vd=v90_b rise=1 td=ten_b
-let settled_a = (peak_a gt 0.3) and (abs(late_a / early_a - 1) lt 0.02) and (abs(ilast_a / ifirst_a - 1) lt 0.02) and (abs(gate_a) lt 3m) and (tstart_a lt 160n)
-let settled_b = (peak_b gt 0.3) and (abs(late_b / early_b - 1) lt 0.02) and (abs(ilast_b / ifirst_b - 1) lt 0.02) and (abs(gate_b) lt 3m) and (tstart_b lt 390n)
+let settled_a = (peak_a gt 0.3) and (close_a gt 0.5 * peak_a) and (abs(late_a / early_a - 1) lt 0.02) and (abs(ilast_a / ifirst_a - 1) lt 0.02) and (abs(gate_a) lt 3m) and (tstart_a lt 160n)
+let settled_b = (peak_b gt 0.3) and (close_b gt 0.5 * peak_b) and (abs(late_b / early_b - 1) lt 0.02) and (abs(ilast_b / ifirst_b - 1) lt 0.02) and (abs(gate_b) lt 3m) and (tstart_b lt 390n)
 let t90_a = settled_a * (rise_a - ten_a) * 1e9 + (1 - settled_a) * 999
 let t90_b = settled_b * (rise_b - ten_b) * 1e9 + (1 - settled_b) * 999
 let vsd = v(vddcore) - v(xcore.xtail_drain)
@@ -163,9 +192,15 @@ alterparam kick1=0
 alterparam kick2=1
 reset
 save v(tankp) v(tankn) v(en) v(pbias) v(xcore.xtail_gate) v(xcore.start) i(vcore)
+stop when time > 30n
 tran 10p 200n 0 10p
+alter @ikick1[trrandom] = quiet
+alter @ikick2[trrandom] = quiet
+delete all
+resume
 meas tran tstart when v(xcore.start)=vhalf fall=1
 let vd = v(tankp) - v(tankn)
+meas tran close max vd from=28n to=30n
 let gate_error = v(xcore.xtail_gate) - v(pbias)
 meas tran ten when v(en)=vhalf rise=1
 meas tran peak max vd from=160n to=200n
@@ -176,7 +211,7 @@ meas tran ilast avg i(vcore) from=180n to=200n
 meas tran gate avg gate_error from=160n to=200n
 let v90 = 0.9 * peak
 meas tran rise when vd=v90 rise=1
-let settled = (peak gt 0.3) and (abs(late / early - 1) lt 0.02) and (abs(ilast / ifirst - 1) lt 0.02) and (abs(gate) lt 3m) and (tstart lt 160n)
+let settled = (peak gt 0.3) and (close gt 0.5 * peak) and (abs(late / early - 1) lt 0.02) and (abs(ilast / ifirst - 1) lt 0.02) and (abs(gate) lt 3m) and (tstart lt 160n)
 let t90_kick2 = settled * (rise - ten) * 1e9 + (1 - settled) * 999
 set t90_kick2 = "$&t90_kick2"
 destroy all
@@ -184,7 +219,7 @@ destroy all
 * SUPPLY RAMP AND LATE REFERENCE
 * The supply ramps from 0 V over 100 ns with en tied to it, or the reference and its supply
 * start at 1 ns with en high. The time runs from 1 ns to 90 % of the final amplitude, and counts
-* only with the same late-window checks.
+* only with the same late-window checks. The kick stops at 300 ns (ramp) and 200 ns (reference).
 alterparam kick1=1
 alterparam kick2=0
 alterparam pattern=0
@@ -192,9 +227,15 @@ alterparam tied=1
 alterparam supply=0
 reset
 save v(tankp) v(tankn) v(pbias) v(xcore.xtail_gate) v(xcore.start) i(vcore)
+stop when time > 300n
 tran 10p 500n 0 10p
+alter @ikick1[trrandom] = quiet
+alter @ikick2[trrandom] = quiet
+delete all
+resume
 meas tran tstart when v(xcore.start)=vhalf fall=1
 let vd = v(tankp) - v(tankn)
+meas tran close max vd from=298n to=300n
 let gate_error = v(xcore.xtail_gate) - v(pbias)
 meas tran peak max vd from=420n to=500n
 meas tran early max vd from=420n to=460n
@@ -204,7 +245,7 @@ meas tran ilast avg i(vcore) from=460n to=500n
 meas tran gate avg gate_error from=420n to=500n
 let v90 = 0.9 * peak
 meas tran rise when vd=v90 rise=1
-let settled = (peak gt 0.3) and (abs(late / early - 1) lt 0.02) and (abs(ilast / ifirst - 1) lt 0.02) and (abs(gate) lt 3m) and (tstart lt 420n)
+let settled = (peak gt 0.3) and (close gt 0.5 * peak) and (abs(late / early - 1) lt 0.02) and (abs(ilast / ifirst - 1) lt 0.02) and (abs(gate) lt 3m) and (tstart lt 420n)
 let settle_ramp_ns = settled * (rise - 1n) * 1e9 + (1 - settled) * 999
 let gate_error_ramp_mv = 1000 * gate
 set settle_ramp_ns = "$&settle_ramp_ns"
@@ -215,9 +256,15 @@ alterparam supply=1
 alterparam reference=0
 reset
 save v(tankp) v(tankn) v(pbias) v(xcore.xtail_gate) v(xcore.start) i(vcore) i(vsup)
+stop when time > 200n
 tran 10p 420n 0 10p
+alter @ikick1[trrandom] = quiet
+alter @ikick2[trrandom] = quiet
+delete all
+resume
 meas tran tstart when v(xcore.start)=vhalf fall=1
 let vd = v(tankp) - v(tankn)
+meas tran close max vd from=198n to=200n
 let gate_error = v(xcore.xtail_gate) - v(pbias)
 meas tran ioff avg i(vsup) from=0.2n to=0.9n
 meas tran peak max vd from=340n to=420n
@@ -228,7 +275,7 @@ meas tran ilast avg i(vcore) from=380n to=420n
 meas tran gate avg gate_error from=340n to=420n
 let v90 = 0.9 * peak
 meas tran rise when vd=v90 rise=1
-let settled = (peak gt 0.3) and (abs(late / early - 1) lt 0.02) and (abs(ilast / ifirst - 1) lt 0.02) and (abs(gate) lt 3m) and (tstart lt 340n)
+let settled = (peak gt 0.3) and (close gt 0.5 * peak) and (abs(late / early - 1) lt 0.02) and (abs(ilast / ifirst - 1) lt 0.02) and (abs(gate) lt 3m) and (tstart lt 340n)
 let settle_iref_ns = settled * (rise - 1n) * 1e9 + (1 - settled) * 999
 let gate_error_iref_mv = 1000 * gate
 let noref_ma = -1000 * ioff

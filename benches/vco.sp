@@ -28,8 +28,9 @@ xlnn ln outn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8
 xlpn ln outn vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * START-UP KICK
-* coil noise 4kT/Rp = 5.4e-23 A^2/Hz sampled every 10 ps
-ikick xvco.tankp xvco.tankn dc 0 trrandom(2 10p 0 1.64u 0)
+* A 2 mA, 200 ps pulse rings the tank up, as in the tune bench. A noise kick sets a breakpoint
+* every 10 ps for the whole run, which takes the step to about 2 ps and doubles the CPU time.
+ikick xvco.tankn xvco.tankp pulse(0 2m 5n 50p 50p 200p 1)
 
 .control
 set num_threads=1

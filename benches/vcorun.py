@@ -120,6 +120,16 @@ def header():
     return f".include {where['header']}\n.include {where['netlist']}"
 
 
+def transient_header():
+    """header() with the KLU solver, for transient decks only.
+
+    KLU takes the same time points and leaves the waveforms within a microvolt, 8 % faster at a
+    5 ps step and 22 % at 2 ps. The .noise decks keep the default solver, which KLU breaks in
+    ngspice 45.
+    """
+    return f"{header()}\n.option klu"
+
+
 def circuit(setting, extra=""):
     return "\n".join([vco_subcircuit(), fixture(**setting), extra])
 
@@ -177,7 +187,7 @@ def oscillation(name, setting, settle=SETTLE, window=10e-9, step=5e-12, extra=""
     """Frequency, differential amplitude, settling errors and probe means of a settled oscillation."""
     stop = settle + window
     watched = [node for _, nodes, target, _ in settling() for node in (*nodes, target)]
-    deck = inject.build_deck(header(), circuit(setting, KICK + "\n" + extra), stop, step,
+    deck = inject.build_deck(transient_header(), circuit(setting, KICK + "\n" + extra), stop, step,
                              [*TANK, *watched, *probes], title="settled oscillation", initial="op")
     waves = run(name, deck, stop)
     time = waves["time"]
@@ -198,6 +208,140 @@ def oscillation(name, setting, settle=SETTLE, window=10e-9, step=5e-12, extra=""
         raise BenchError(f"{name}: {error}") from None
 
 
+# STEPPED RUNS
+# One transient that settles once and then steps through settings, with a stiff vtune source so
+# that the pin follows in a few ns. Every segment is read over its last few cycles.
+
+EDGE = 100e-12
+
+
+def stepped_pwl(ends, values):
+    """A PWL that holds each segment's value until the segment ends."""
+    points = [(0.0, values[0])]
+    for end, previous, value in zip(ends, values, values[1:]):
+        if value != previous:
+            points += [(end, previous), (end + EDGE, value)]
+    return "pwl(" + " ".join(f"{time:.4e} {level:.6g}" for time, level in points) + ")"
+
+
+def stepped(name, vdd, segments, window=4e-9, step=5e-12, cycles=8):
+    """Frequency and settling errors over the window that ends each (code, vtune, duration) segment."""
+    ends = list(np.cumsum([duration for _, _, duration in segments]))
+    tune = stepped_pwl(ends, [vtune for _, vtune, _ in segments])
+    bits = [stepped_pwl(ends, [vdd * ((code >> bit) & 1) for code, _, _ in segments]) for bit in (2, 1, 0)]
+    circuit = "\n".join([vco_subcircuit(), fixture(vdd, 0.0, 0, tune=tune, bits=bits, tune_ohms=100), KICK])
+    watched = [node for _, nodes, target, _ in settling() for node in (*nodes, target)]
+    stop = ends[-1]
+    deck = inject.build_deck(transient_header(), circuit, stop, step, [*TANK, *watched], title="stepped oscillation",
+                             initial="op")
+    waves = run(name, deck, stop)
+    time = waves["time"]
+    differential = waves[TANK[0]] - waves[TANK[1]]
+    readings = []
+    for (code, vtune, _), end in zip(segments, ends):
+        inside = (time >= end - window) & (time <= end)
+        label = f"{name} at {end * 1e9:.0f} ns (code {code:03b}, vtune {vtune:.3f} V)"
+        if inside.sum() < 10:
+            raise BenchError(f"{label}: the window holds too few points")
+        try:
+            readings.append({"code": code, "vtune": vtune, "label": label,
+                             "frequency": waveform.frequency(time[inside], differential[inside], cycles=cycles),
+                             "settling": settling_errors(waves, inside)})
+        except waveform.WaveformError as error:
+            raise BenchError(f"{label}: {error}") from None
+    return readings
+
+
+# BAND SURVEY
+# Codes 001 to 101 at both vtune ends, and code 011 on a vtune staircase, in one run. Units that
+# switch off settle slowest, because each draws charge from vbank, so the step that switches the
+# MSB off gets the longest wait. Readings come 16 ns after a step. On the staircase the varactor
+# gates lag vgb by up to about 20 mV, so the varactor sees vtune less that lag, and each stair is
+# placed at that effective vtune. The survey therefore takes a looser gate limit than the
+# settled runs. A survey reading only steers the search.
+
+SURVEY_STAIR_CODE = 3
+SURVEY_STAIRS = 6
+SURVEY_GATE_MV = 40.0
+
+
+def survey_segments(vdd):
+    """(code, vtune, duration, read) of the survey run."""
+    sweep = [(6, 8e-9, False), (4, 20e-9, True), (5, 16e-9, True), (1, 36e-9, True)]
+    segments = [(2, 0.0, SETTLE + 4e-9, True)]
+    segments += [(code, 0.0, duration, read) for code, duration, read in sweep]
+    segments.append((SURVEY_STAIR_CODE, 0.0, 16e-9, True))
+    segments += [(SURVEY_STAIR_CODE, float(vtune), 16e-9, True) for vtune in np.linspace(0.0, vdd, SURVEY_STAIRS + 1)[1:]]
+    segments.append((2, vdd, 16e-9, True))
+    segments += [(code, vdd, duration, read) for code, duration, read in sweep]
+    return segments
+
+
+def survey(vdd):
+    """Survey frequencies and effective vtune by (code, vtune), of the readings within the limits."""
+    segments = survey_segments(vdd)
+    readings = stepped("survey", vdd, [(code, vtune, duration) for code, vtune, duration, _ in segments])
+    found, effective = {}, {}
+    for reading, (_, _, _, read) in zip(readings, segments):
+        errors = reading["settling"]
+        if read and abs(errors["gate_error_mv"]) <= SETTLING[0][3] and abs(errors["vgate_error_mv"]) <= SURVEY_GATE_MV:
+            key = (reading["code"], reading["vtune"])
+            found[key] = reading["frequency"]
+            effective[key] = reading["vtune"] - 1e-3 * errors["vgate_error_mv"]
+    return found, effective
+
+
+def monotone_interpolation(x, y):
+    """Piecewise cubic through strictly rising points that keeps them rising (Fritsch and Carlson)."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    slopes = np.diff(y) / np.diff(x)
+    tangents = np.concatenate([[slopes[0]], (slopes[:-1] + slopes[1:]) / 2, [slopes[-1]]])
+    for index, slope in enumerate(slopes):
+        alpha, beta = tangents[index] / slope, tangents[index + 1] / slope
+        radius = np.hypot(alpha, beta)
+        if radius > 3:
+            tangents[index], tangents[index + 1] = 3 * alpha / radius * slope, 3 * beta / radius * slope
+
+    def value(point):
+        index = int(np.clip(np.searchsorted(x, point) - 1, 0, len(x) - 2))
+        width = x[index + 1] - x[index]
+        t = (point - x[index]) / width
+        return ((2 * t ** 3 - 3 * t ** 2 + 1) * y[index] + (t ** 3 - 2 * t ** 2 + t) * width * tangents[index]
+                + (-2 * t ** 3 + 3 * t ** 2) * y[index + 1] + (t ** 3 - t ** 2) * width * tangents[index + 1])
+    return value
+
+
+def tuning_estimate(found, effective, code, vdd):
+    """Frequency against vtune at a code, from its survey ends and the staircase's shape.
+
+    The varactor adds the same capacitance at every code, so 1/f^2 between a code's ends follows
+    the staircase code's curve, scaled to the span of its own ends.
+    """
+    stairs = sorted((effective[key], found[key], key[1]) for key in found
+                    if key[0] == SURVEY_STAIR_CODE and key in effective)
+    low, high = (found.get((code, vtune)) for vtune in (0.0, vdd))
+    shape = lambda vtune: vtune / vdd
+    if len(stairs) >= 3 and stairs[0][2] == 0.0 and stairs[-1][2] == vdd:
+        places = np.array([place for place, _, _ in stairs])
+        inverse = np.array([frequency ** -2 for _, frequency, _ in stairs])
+        fraction = (inverse - inverse[0]) / (inverse[-1] - inverse[0])
+        if np.all(np.diff(fraction) > 0) and np.all(np.diff(places) > 0):
+            shape = monotone_interpolation(places, fraction)
+    return lambda vtune: (low ** -2 + shape(vtune) * (high ** -2 - low ** -2)) ** -0.5
+
+
+def solve(curve, target, low, high, count=60):
+    """vtune in [low, high] where a monotonic curve meets the target, by bisection."""
+    rising = curve(high) > curve(low)
+    for _ in range(count):
+        middle = (low + high) / 2
+        if (curve(middle) < target) == rising:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
 # BAND AND TUNING SEARCH
 
 def find_setting(target=TARGET_HZ, vdd=None, tolerance=1e6, limit=8):
@@ -205,15 +349,21 @@ def find_setting(target=TARGET_HZ, vdd=None, tolerance=1e6, limit=8):
 
     Frequency falls with code. The search walks from code 011 towards the target until a code's
     tuning range holds it, and takes the neighbour instead where that holds the target nearer
-    its middle (on a log scale). vtune is then found inside that range.
+    its middle (on a log scale). vtune is then found inside that range. The ranges come from the
+    band survey where it read them, and from settled runs elsewhere. Only settled runs confirm
+    the frequency.
     """
     vdd = corner()["vdd"] if vdd is None else vdd
+    found, effective = survey(vdd)
     ranges = {}
 
     def measure(code):
         if code not in ranges:
-            ends = [oscillation(f"search_c{code}_{label}", {"vdd": vdd, "vtune": vtune, "code": code})["frequency"]
-                    for label, vtune in (("lo", 0.0), ("hi", vdd))]
+            ends = [found.get((code, vtune)) for vtune in (0.0, vdd)]
+            if None in ends:
+                ends = [oscillation(f"search_c{code}_{label}", {"vdd": vdd, "vtune": vtune, "code": code})["frequency"]
+                        for label, vtune in (("lo", 0.0), ("hi", vdd))]
+                found[(code, 0.0)], found[(code, vdd)] = ends
             ranges[code] = (min(ends), max(ends), ends[0] >= ends[1])
         return ranges[code]
 
@@ -240,17 +390,33 @@ def find_setting(target=TARGET_HZ, vdd=None, tolerance=1e6, limit=8):
             code = neighbour
     low, high, falling = ranges[code]
 
-    # Illinois steps inside the bracket, because the C-V bends sharply near its ends
+    # SETTLED STEPS
+    # The first step solves the survey's curve. Later steps shift that curve by the last settled
+    # error, or take the secant of the last two, and fall back to an Illinois step when either
+    # leaves the bracket.
+    curve = tuning_estimate(found, effective, code, vdd)
     bracket = [[0.0, (high if falling else low) - target], [vdd, (low if falling else high) - target]]
+    tried = []
     kept = None
     for attempt in range(limit):
         (v0, e0), (v1, e1) = bracket
-        vtune = float((v0 * e1 - v1 * e0) / (e1 - e0))
+        if not tried:
+            vtune = solve(curve, target, 0.0, vdd)
+        elif len(tried) == 1:
+            offset = tried[-1][1] + target - curve(tried[-1][0])
+            vtune = solve(lambda v: curve(v) + offset, target, 0.0, vdd)
+        else:
+            (va, ea), (vb, eb) = tried[-2:]
+            vtune = vb - eb * (vb - va) / (eb - ea) if eb != ea else v0
+        if not min(v0, v1) < vtune < max(v0, v1):
+            vtune = float((v0 * e1 - v1 * e0) / (e1 - e0))
+        vtune = float(vtune)
         frequency = oscillation(f"search_c{code}_{attempt}",
                                 {"vdd": vdd, "vtune": vtune, "code": code})["frequency"]
         error = frequency - target
         if abs(error) <= tolerance:
             return {"code": code, "vtune": vtune, "frequency": frequency, "ranges": ranges}
+        tried.append((vtune, error))
         side = 0 if np.sign(error) == np.sign(e0) else 1
         bracket[side] = [vtune, error]
         if kept == side:

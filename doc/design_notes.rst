@@ -725,3 +725,67 @@ CI over two hours on two cores
   vco bench's supply_current, a tt-only row, so it costs one short run.
 - Still over: ``.ci/run`` of commit e07dd78 on two cores took 2 h 11 min (245 CPU minutes),
   green. The isf packet runs and the 2.45 GHz searches of isf and push are left to cut.
+
+Band search of two minutes a corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: the 2.45 GHz search of ``isf`` and ``push`` took 7 settled runs at tt (about 133 CPU s)
+  and 9 at ss_hot and ff_cold, and ``push`` took 267 CPU s at tt and 335 s at ss_hot.
+- Cause: every band end and every tuning step was a run of its own, each settling 180 ns from
+  enable before a 10 ns reading.
+- Fix: one survey run reads codes 001 to 101 at both vtune ends and code 011 on a vtune
+  staircase, with a 100 ohm vtune source. The walk and the choice of code take their ranges
+  from it, and the vtune steps start from its curve. The varactor gates lag a vtune step by up
+  to about 20 mV, so each survey reading is placed at vtune less that lag and is held to 40 mV
+  on the gates instead of 2 mV (the tail gate keeps 1 mV). Survey readings only steer the search,
+  and settled runs still confirm the frequency. ``push`` reads both Kvco points in one run, 40 ns
+  after the vtune step, each with the settled runs' checks.
+- Result: the search took the survey and two settled runs at tt, ss_hot and ff_cold (about 92
+  and 99 CPU s at tt and ss_hot), and ``push`` 219, 225 and 209 CPU s. The codes were the old
+  ones. Against the old search, pushing read 16.133 against 16.144 MHz/V at tt, 15.318 against
+  15.261 at ss_hot and 12.784 against 12.777 at ff_cold, and Kvco 95.86 against 96.54, 41.43
+  against 41.23 and 86.52 against 86.48 MHz/V.
+- Still open: the survey's curve misses the settled frequency by 1.5 to 3 MHz, so one settled
+  step is not enough.
+
+Noise kicks as breakpoints
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: the vco bench of commit 96e58d2 took 82.4 CPU s at tt on the machine of the CI figures
+  in the README, and ``startup`` about 400 s, although they run at 5 and 10 ps largest steps.
+- Cause: a trrandom kick sets a breakpoint every 10 ps for the whole run. After each one ngspice
+  restarts its step at a tenth of the gap and takes a first-order step, which also damps the
+  tank, so the settled amplitude read 0.2 % (vco) and 0.5 % (startup) low.
+- Fix: ``vco`` takes the tune bench's 2 mA, 200 ps pulse, because every figure it prints is read
+  from the settled oscillation. ``startup`` keeps both noise kicks until the tank has grown far
+  above them (to 30 ns, from 220 to 259 ns around the second en edge, to 300 ns on the supply
+  ramp and to 200 ns with the late reference), then alters both to a quiet trrandom and resumes
+  at 10 ps steps. A t90 reads 999 ns if the tank is below half its final amplitude when its
+  kick stops. Up to there each kick draws what it drew before. The kicks stop and restart
+  together, because with the first kick restarted alone the second kick's run drew the first
+  kick's numbers one sample late, and the two t90 agreed within 0.14 % at tt and ff_hot.
+- Result (one run of each bench at tt, old against new): ``vco`` freq 2.4032 against 2.4021 GHz,
+  amplitude 1.0416 against 1.0437 V, swing 105.56 % in both, current 4.1751 against 4.1753 mA,
+  duty 51.298 against 51.273 %. ``startup`` t90 after enable 8.040 against 8.042 ns, from the
+  second kick 8.434 against 8.435 ns (kick_spread 4.90 against 4.88 %), after the en pulse 7.417
+  against 7.445 ns, settle_ramp 262.3 against 263.5 ns, settle_iref 175.6 against 176.4 ns,
+  peak 1.0389 against 1.0437 V, gm_rp, currents and filter noise unchanged. At ff_hot the second
+  kick's run no longer draws its old numbers (t90 9.17 against 9.57 ns, kick_spread 8.84 against
+  4.37 %), so the stream's position after the first run depends on more than the count of kick
+  samples. That was not traced further. Both sequences stay fixed from run to run.
+- Note that kick_agreement compares two draws. Other pairs of draws of the same density (sgauss
+  sequences in a trial bench at tt, ss_cold, ss_hot and ff_hot, not kept) gave kick_spread from
+  0.3 to 12.7 %, the largest at ff_hot, so the row holds with the draws it has and does not bound
+  the spread.
+
+Bank fault caught by a refusal
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: with the band bits swapped, band_overlap failed as no value at every corner, because the
+  tune bench refused its readings (design review of the drawn core, finding 34), and the fault
+  reran tune at five corners.
+- Fix: ``benches/order.sp`` reads codes 011 and 100 at vtune = vdd/2 in one 234 ns transient at
+  tt, with a project row band_order on their difference (at least 30 MHz, half an LSB step) and
+  its own settling rows for the tail gate and the varactor gates. The fault is aimed at that row.
+- Result: 63.45 MHz on the design and -298.3 MHz with the fault, where the core sees codes 110
+  and 001, with the gates settled in both (35 CPU s a run).

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from model import fit
-from tank import waveform
+from tank import inject, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "vco.va"
@@ -159,30 +159,6 @@ def deck(osdi, params, circuit, save, stop, step, temp, output):
     ])
 
 
-def read_raw(path):
-    """Vectors of an ngspice binary raw file of real data, by lower-case name."""
-    data = Path(path).read_bytes()
-    marker = data.find(b"Binary:\n")
-    if marker < 0:
-        raise ModelError(f"{path} is not a binary raw file")
-    header = data[:marker].decode(errors="replace").splitlines()
-    fields = {line.split(":")[0]: line.split(":", 1)[1].strip() for line in header if ":" in line}
-    try:
-        if fields["Flags"] != "real":
-            raise ModelError(f"{path} holds {fields['Flags']} data, not real")
-        count = int(fields["No. Variables"])
-        length = int(fields["No. Points"])
-        start = header.index("Variables:") + 1
-        names = [line.split()[1].lower() for line in header[start:start + count]]
-    except (KeyError, ValueError, IndexError) as error:
-        raise ModelError(f"{path} has a header that cannot be read ({error})") from None
-    values = np.frombuffer(data, dtype="<f8", offset=marker + len("Binary:\n"))
-    if values.size != count * length:
-        raise ModelError(f"{path} holds {values.size} values, {count} x {length} expected")
-    table = values.reshape(length, count)
-    return {name: table[:, column].copy() for column, name in enumerate(names)}
-
-
 def transient(osdi, params, circuit, save, stop, step, temp, folder, name="points"):
     """Run one transient deck in folder and return the saved vectors with time."""
     folder = Path(folder)
@@ -202,7 +178,7 @@ def transient(osdi, params, circuit, save, stop, step, temp, folder, name="point
     if not paths["raw"].exists():
         raise ModelError(f"ngspice wrote no {paths['raw']}")
 
-    waves = read_raw(paths["raw"])
+    waves = inject.read_raw(paths["raw"])
     missing = [vector for vector in ["time", *save] if vector.lower() not in waves]
     if missing:
         raise ModelError(f"{paths['raw']} lacks {', '.join(missing)}")

@@ -232,6 +232,30 @@ def read_wrdata(path):
     return {name.lower(): data[:, index] for index, name in enumerate(names)}
 
 
+def read_raw(path):
+    """Vectors of an ngspice binary raw file of real data, by lower-case name."""
+    data = Path(path).read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SimulationError(f"{path} is not a binary raw file")
+    header = data[:marker].decode(errors="replace").splitlines()
+    fields = {line.split(":")[0]: line.split(":", 1)[1].strip() for line in header if ":" in line}
+    try:
+        if fields["Flags"] != "real":
+            raise SimulationError(f"{path} holds {fields['Flags']} data, not real")
+        count = int(fields["No. Variables"])
+        length = int(fields["No. Points"])
+        start = header.index("Variables:") + 1
+        names = [line.split()[1].lower() for line in header[start:start + count]]
+    except (KeyError, ValueError, IndexError) as error:
+        raise SimulationError(f"{path} has a header that cannot be read ({error})") from None
+    values = np.frombuffer(data, dtype="<f8", offset=marker + len("Binary:\n"))
+    if values.size != count * length:
+        raise SimulationError(f"{path} holds {values.size} values, {count} x {length} expected")
+    table = values.reshape(length, count)
+    return {name: table[:, column].copy() for column, name in enumerate(names)}
+
+
 def run_ngspice(folder, deck_name, script=None):
     """Run ngspice on a deck in folder and return its log.
 
@@ -344,7 +368,7 @@ class Oscillator:
 class ISFResult:
     gamma: np.ndarray                               # uniform samples, signs and sizes combined
     by_size: dict                                   # packet size to uniform ISF
-    raw: dict = field(repr=False)                   # (size, sign) to (phases, gamma)
+    raw: dict = field(repr=False)                   # packet size to both runs' phases and gamma
     period: float = 0.0
     drift: float = 0.0                              # largest drift in a reading window, of the shift
 
@@ -397,28 +421,32 @@ def settle(oscillator, targets, time, end, save=(), cycles=10, name="settle"):
                  edges[-1], (edges[-1] - edges[0]) / cycles, amplitude)
 
 
-def _sources(start, centres, margin, charges=None, packets=True):
-    """One packet source per target of the start, all at zero charge but the one given."""
-    if not packets:
+def _sources(start, centres, margin, charges=None):
+    """One packet source per target of the start, with the charges given by target index.
+
+    A target missing from charges carries its packets at zero charge. Without
+    charges the sources keep only the anchor.
+    """
+    if charges is None:
         return _anchor_sources(start.targets, start.anchor)
     lines = []
     for index, (node, return_node) in enumerate(start.targets.values()):
-        values = charges[1] if charges is not None and charges[0] == index else 0.0
-        lines.append(packet_source(f"ipacket{index}", node, centres, values, return_node=return_node,
-                                   margin=margin, anchor=start.anchor))
+        lines.append(packet_source(f"ipacket{index}", node, centres, charges.get(index, 0.0),
+                                   return_node=return_node, margin=margin, anchor=start.anchor))
     return "\n".join(lines)
 
 
-def _packet_runs(oscillator, start, centres, runs, stop, folder, reference_sources=True):
-    """Reference run and one injected run per (target index, charges), with their delivered charges.
+def _packet_runs(oscillator, start, centres, runs, stop, folder):
+    """Waveforms of one run per charge plan, with the charge each target's packets delivered.
 
-    Every run settles from the operating point exactly as the start did and
-    goes on to its packets. A run resumed from the saved state (snload) takes
-    the kit's resistors at their 27 C values, so away from 27 C it is another
-    circuit (the frequency moved by up to 2.7 % at ff_cold). The reference
-    carries the packets at zero charge, so it takes the same breakpoints and
-    steps as each injected run. Without reference sources it keeps only the
-    anchor.
+    A plan maps target indices to packet charges (see _sources). Every run
+    settles from the operating point exactly as the start did and goes on
+    to its packets. A run resumed from the saved state (snload) takes the
+    kit's resistors at their 27 C values, so away from 27 C it is another
+    circuit (the frequency moved by up to 2.7 % at ff_cold). Each run must
+    take the first run's breakpoints and steps, because the numerical phase
+    error of the integration cancels between two runs only where both take
+    the same steps.
     """
     folder = Path(folder)
     fine, margin = oscillator.packet_step, oscillator.margin
@@ -436,68 +464,95 @@ def _packet_runs(oscillator, start, centres, runs, stop, folder, reference_sourc
         deck = oscillator.deck(stop, sources, "isf packets")
         return lambda: run_deck(deck, place, stop, spiceinit=oscillator.spiceinit)
 
-    jobs = [job(folder / "reference", _sources(start, centres, margin, packets=reference_sources))]
-    jobs += [job(folder / f"run{index}", _sources(start, centres, margin, charges))
-             for index, charges in enumerate(runs)]
-    reference, *results = run_many(jobs, oscillator.workers)
+    jobs = [job(folder / f"run{number}", _sources(start, centres, margin, plan))
+            for number, plan in enumerate(runs)]
+    results = run_many(jobs, oscillator.workers)
 
+    first = results[0]["time"]
+    for waves, plan in zip(results[1:], runs[1:]):
+        check_breakpoints(first, waves["time"], centres, oscillator.max_step, margin=margin, step=fine)
+        check_same_steps(first, waves["time"], fine)
     delivered = []
-    for waves, (_, charges) in zip(results, runs):
-        check_breakpoints(reference["time"], waves["time"], centres, oscillator.max_step,
-                          margin=margin, step=fine)
-        check_same_steps(reference["time"], waves["time"], fine)
-        check_packet_steps(waves["time"], centres, fine, margin)
-        delivered.append(delivered_charge(waves["time"], centres, charges))
-    return reference, results, delivered
+    for waves, plan in zip(results, runs):
+        if plan is not None:
+            check_packet_steps(waves["time"], centres, fine, margin)
+        delivered.append({index: delivered_charge(waves["time"], centres, charges)
+                          for index, charges in (plan or {}).items()})
+    return results, delivered
+
+
+def _settled_period(oscillator, start, *runs):
+    """Mean period of the runs after the settling, whose packets move them by opposite amounts."""
+    periods = []
+    for waves in runs:
+        crossings = oscillator.crossings(waves)
+        settled = crossings[crossings > start.time]
+        periods.append((settled[-1] - settled[0]) / (settled.size - 1))
+    return float(np.mean(periods))
 
 
 def sequential_isfs(oscillator, start, q_max, names=None, sizes=(0.005, 0.02), count=isf.SAMPLES,
-                    spacing=10, lead=7, name="sequential", reference_sources=True, tolerance=0.05,
-                    drift=0.02):
-    """ISF of each named target of the start from a run per packet size and sign, count packets each.
+                    spacing=10, lead=7, rest=2, name="sequential", tolerance=0.05, drift=0.02):
+    """ISF of each named target of the start from two runs that carry opposite packets.
 
-    Packet k is centred at phase k/count of the cycle that starts lead + k *
-    spacing periods after the start's last crossing. One reference run serves
-    every target. The ISF is the mean over signs and sizes, the sizes
-    (fractions of q_max) must agree within tolerance, and each shift must have
-    settled within drift.
+    Each run carries a block of count packets for each target and packet size
+    (a fraction of q_max), one packet every spacing periods from lead periods
+    after the start's last crossing and rest more spacings between blocks,
+    and packet k of a block is centred at phase k/count of its cycle. The
+    blocks run from the smallest size to the largest, and alternate in sign.
+    The second run carries every packet with the opposite sign, so each run
+    is the other's reference: the shift between them is Gamma times the
+    charge difference, and the even-order terms of the two signs cancel. The
+    sizes must agree within tolerance, and each shift must have settled
+    within drift of the shifts of its block.
     """
     if spacing < 10:
         raise isf.ISFError("packets must be at least ten cycles apart")
     names = list(start.targets) if names is None else list(names)
-    slots = np.arange(count)
-    centres = start.first + (lead + slots * spacing + slots / count) * start.period
+    # A block read after larger packets inherits their slow tails, so the small ones come first,
+    # and the rest lets the tails of one block fade before the next. Alternate signs keep the
+    # phase that the packets move the runs apart within about one block.
+    blocks = [(target, size) for size in sorted(sizes) for target in names]
+    slots = np.arange(count * len(blocks))
+    cycles = lead + (slots + (slots // count) * rest) * spacing + (slots % count) / count
+    centres = start.first + cycles * start.period
     stop = centres[-1] + spacing * start.period
 
     indices = {target: list(start.targets).index(target) for target in names}
-    plan = [(target, size, sign) for target in names for size in sizes for sign in (1.0, -1.0)]
-    runs = [(indices[target], sign * size * q_max) for target, size, sign in plan]
-    reference, results, delivered = _packet_runs(oscillator, start, centres, runs, stop,
-                                                 oscillator.folder / name, reference_sources)
+    plan = {}
+    for number, (target, size) in enumerate(blocks):
+        charges = plan.setdefault(indices[target], np.zeros(slots.size))
+        charges[number * count:(number + 1) * count] = (-1) ** number * size * q_max
+    opposite = {index: -charges for index, charges in plan.items()}
+    (ahead, behind), (given, taken) = _packet_runs(oscillator, start, centres, [plan, opposite], stop,
+                                                   oscillator.folder / name)
 
-    # the reference's own period after the settling, because the cycle may have been found at another step
-    crossings = oscillator.crossings(reference)
-    settled = crossings[crossings > start.time]
-    period = (settled[-1] - settled[0]) / (settled.size - 1)
+    period = _settled_period(oscillator, start, ahead, behind)
+    leading, trailing = oscillator.crossings(ahead), oscillator.crossings(behind)
+    first, second = np.zeros(slots.size), np.zeros(slots.size)
+    for number, (target, _) in enumerate(blocks):
+        part = slice(number * count, (number + 1) * count)
+        first[part], second[part] = given[indices[target]][part], taken[indices[target]][part]
+    _, gamma = isf.measure(trailing, leading, centres, first - second, q_max, period, drift=drift,
+                           block=count)
+    phases = (isf.packet_phases(leading, centres, period), isf.packet_phases(trailing, centres, period))
+    share = first / (first - second)
+    shifts, moves = isf.window_offsets(trailing, leading, centres, period)
 
     found = {}
     for target in names:
-        raw, signed, drifts = {}, {}, []
-        for (planned, size, sign), waves, charge in zip(plan, results, delivered):
+        raw, by_size, drifts = {}, {}, []
+        for number, (planned, size) in enumerate(blocks):
             if planned != target:
                 continue
-            perturbed = oscillator.crossings(waves)
-            phases, gamma = isf.measure(crossings, perturbed, centres, charge, q_max, period,
-                                        drift=drift)
-            shifts, moves = isf.window_offsets(crossings, perturbed, centres, period)
-            drifts.append(isf.drift_ratios(shifts, moves).max())
-            raw[size, sign] = phases, gamma
-            signed[size, sign] = isf.uniform(phases, gamma, count)
-        by_size = {size: isf.combine_signs(signed[size, 1.0], signed[size, -1.0]) for size in sizes}
+            part = slice(number * count, (number + 1) * count)
+            raw[size] = phases[0][part], phases[1][part], gamma[part]
+            by_size[size] = isf.uniform_pairs(phases[0][part], phases[1][part], share[part], gamma[part], count)
+            drifts.append(isf.drift_ratios(shifts[part], moves[part]).max())
         for size in sizes[1:]:
             isf.check_agreement(by_size[sizes[0]], by_size[size], tolerance)
-        gamma = np.mean([by_size[size] for size in sizes], axis=0)
-        found[target] = ISFResult(gamma, by_size, raw, period, float(max(drifts)))
+        average = np.mean([by_size[size] for size in sizes], axis=0)
+        found[target] = ISFResult(average, by_size, raw, period, float(max(drifts)))
     return found
 
 
@@ -507,20 +562,26 @@ def sequential_isf(oscillator, start, target, q_max, name="sequential", **option
 
 
 def single_packet_isf(oscillator, start, target, q_max, slots, size=0.005, count=isf.SAMPLES,
-                      spacing=10, lead=7, name="single", drift=0.02):
-    """Phases and ISF values from one run per packet, for the given slots of count."""
+                      spacing=10, lead=7, name="single", drift=0.02, reference_sources=True):
+    """Phases and ISF values from one packet per run, for the given slots of count.
+
+    Each slot takes a run with +q, one with -q and a reference, which
+    carries the packet at zero charge so that it shares the packet's
+    breakpoints (without reference_sources it keeps only the anchor).
+    """
     index = list(start.targets).index(target)
     phases, values = [], []
     for slot in slots:
         centre = np.array([start.first + (lead + slot / count) * start.period])
         stop = centre[0] + spacing * start.period
-        runs = [(index, size * q_max), (index, -size * q_max)]
-        reference, results, delivered = _packet_runs(oscillator, start, centre, runs, stop,
-                                                     oscillator.folder / name / f"slot{slot}")
-        crossings = oscillator.crossings(reference)
-        signed = [isf.measure(crossings, oscillator.crossings(waves), centre, charge, q_max,
+        reference = {index: 0.0} if reference_sources else None
+        runs = [reference, {index: size * q_max}, {index: -size * q_max}]
+        results, delivered = _packet_runs(oscillator, start, centre, runs, stop,
+                                          oscillator.folder / name / f"slot{slot}")
+        crossings = oscillator.crossings(results[0])
+        signed = [isf.measure(crossings, oscillator.crossings(waves), centre, charge[index], q_max,
                               start.period, drift=drift)
-                  for waves, charge in zip(results, delivered)]
+                  for waves, charge in zip(results[1:], delivered[1:])]
         phases.append(signed[0][0][0])
         values.append(isf.combine_signs(signed[0][1], signed[1][1])[0])
     return np.array(phases), np.array(values)

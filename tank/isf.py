@@ -9,12 +9,15 @@ class ISFError(ValueError):
 
 # CROSSING OFFSETS
 
-def _matched_delay(reference, perturbed, period):
-    """Delay of each perturbed crossing against its nearest reference crossing."""
+def _nearest(reference, perturbed):
     index = np.clip(np.searchsorted(reference, perturbed), 1, reference.size - 1)
     left, right = reference[index - 1], reference[index]
-    nearest = np.where(perturbed - left < right - perturbed, left, right)
-    delay = perturbed - nearest
+    return np.where(perturbed - left < right - perturbed, left, right)
+
+
+def _matched_delay(reference, perturbed, period):
+    """Delay of each perturbed crossing against its nearest reference crossing."""
+    delay = perturbed - _nearest(reference, perturbed)
     if np.any(np.abs(delay) > period / 4):
         raise ISFError("a perturbed crossing is more than a quarter period from the reference, "
                        "so the runs cannot be matched")
@@ -48,19 +51,23 @@ def window_offsets(reference, perturbed, centres, period, half_width=5e-12, wind
         raise ISFError("too few crossings")
 
     # A packet near a zero crossing can add a crossing pair, so only the
-    # windows far from the packets are matched against the reference.
+    # windows far from the packets are matched against the reference. A
+    # crossing counts only where both runs cross on the same side of each
+    # packet, because runs far apart in phase can cross either side of it.
     delay = lambda indices: _matched_delay(reference, perturbed[indices], period)
     starts = centres - half_width
     ends = np.append(starts[1:], reference[-1] + period / 4)
+    matched = _nearest(reference, perturbed)
+    earlier, later_of = np.minimum(perturbed, matched), np.maximum(perturbed, matched)
 
-    first = np.nonzero(perturbed < starts[0])[0][-window:]
+    first = np.nonzero(later_of < starts[0])[0][-window:]
     if first.size < window:
         raise ISFError(f"fewer than {window} crossings before the first packet")
     previous = delay(first).mean()
 
     shifts, moves = [], []
     for centre, end in zip(centres, ends):
-        later = np.nonzero((perturbed > centre + half_width) & (perturbed < end))[0]
+        later = np.nonzero((earlier > centre + half_width) & (later_of < end))[0]
         if later.size < settle + window:
             raise ISFError(f"packet at {centre:.6e} s is followed by {later.size} crossings, "
                            f"{settle + window} are needed")
@@ -102,20 +109,26 @@ def check_settled(shifts, moves, drift=0.02):
 
 
 def phase_shifts(reference, perturbed, centres, period, half_width=5e-12, window=4, settle=5,
-                 drift=0.02):
+                 drift=0.02, block=None):
     """Phase shift in radians caused by each packet of a sequence.
 
     Each packet is credited with the change of the offset at its window (see
     window_offsets), and only once that offset has stopped moving (see
-    check_settled).
+    check_settled). A sequence made of blocks of packets of different sizes
+    is checked block by block, so that the small packets' drift is held to
+    their own shifts.
     """
     shifts, moves = window_offsets(reference, perturbed, centres, period, half_width, window, settle)
-    check_settled(shifts, moves, drift)
+    size = shifts.size if block is None else int(block)
+    if size < 1 or shifts.size % size:
+        raise ISFError(f"{shifts.size} packets do not split into blocks of {size}")
+    for first in range(0, shifts.size, size):
+        check_settled(shifts[first:first + size], moves[first:first + size], drift)
     return -2 * np.pi * shifts / period
 
 
 def measure(reference, perturbed, centres, charges, q_max, period, phase_crossings=None,
-            half_width=5e-12, window=4, settle=5, drift=0.02):
+            half_width=5e-12, window=4, settle=5, drift=0.02, block=None):
     """Phases and ISF values of a packet sequence.
 
     reference and perturbed are the crossing times of the observed signal in
@@ -143,10 +156,16 @@ def measure(reference, perturbed, centres, charges, q_max, period, phase_crossin
         phase_crossings = perturbed
     phase_crossings = np.asarray(phase_crossings, dtype=float)
 
-    shifts = phase_shifts(reference, perturbed, centres, period, half_width, window, settle, drift)
-    phases = np.array([_packet_phase(phase_crossings, centre - half_width, centre, period)
-                       for centre in centres])
-    return phases, shifts * q_max / charges
+    shifts = phase_shifts(reference, perturbed, centres, period, half_width, window, settle, drift,
+                          block)
+    return packet_phases(phase_crossings, centres, period, half_width), shifts * q_max / charges
+
+
+def packet_phases(crossings, centres, period, half_width=5e-12):
+    """Phase of each packet centre in its cycle, from the rising crossings before it."""
+    crossings = np.asarray(crossings, dtype=float)
+    return np.array([_packet_phase(crossings, centre - half_width, centre, period)
+                     for centre in np.asarray(centres, dtype=float)])
 
 
 # UNIFORM SAMPLES
@@ -160,17 +179,31 @@ def uniform(phases, gamma, count=SAMPLES):
     count/2 harmonics interpolates, and rings wherever a drift of a slot or
     more bunches the phases.
     """
-    phases = np.asarray(phases, dtype=float)
+    return uniform_pairs(phases, phases, 1.0, gamma, count)
+
+
+def uniform_pairs(leading, trailing, share, gamma, count=SAMPLES):
+    """ISF at count uniform phases from readings that each sample it at two phases.
+
+    A reading between two runs that carry opposite packets is share times
+    Gamma at the leading run's phase plus (1 - share) times Gamma at the
+    trailing run's, because the packets have moved the runs apart. The fit
+    is that of uniform, with each reading's basis taken at both phases.
+    """
+    leading = np.asarray(leading, dtype=float)
+    trailing = np.asarray(trailing, dtype=float)
     gamma = np.asarray(gamma, dtype=float)
-    if phases.size != count or gamma.size != count:
-        raise ISFError(f"{count} samples are needed, got {phases.size}")
+    if leading.size != count or trailing.size != count or gamma.size != count:
+        raise ISFError(f"{count} samples are needed, got {gamma.size}")
+    share = np.broadcast_to(np.asarray(share, dtype=float), gamma.shape)[:, None]
     harmonics = np.arange(1, count // 4 + 1)
 
     def basis(x):
         x = np.asarray(x)[:, None]
         return np.hstack([np.ones((x.shape[0], 1)), np.cos(harmonics * x), np.sin(harmonics * x)])
 
-    coefficients, *_ = np.linalg.lstsq(basis(phases), gamma, rcond=None)
+    design = share * basis(leading) + (1 - share) * basis(trailing)
+    coefficients, *_ = np.linalg.lstsq(design, gamma, rcond=None)
     grid = 2 * np.pi * np.arange(count) / count
     return basis(grid) @ coefficients
 

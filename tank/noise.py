@@ -93,14 +93,7 @@ def cyclostationary_phase_noise_eq21(weighted_densities, q_max, offset):
 # their difference ("pt" for p minus t), which is what .noise between two sensing nodes gives.
 # Their cross-spectrum is then (S_p + S_t - S_pt) / 2.
 
-def weighted_density(weights, spectra):
-    """One-sided density of sum_i w_i i_i, that is sum_ij w_i w_j S_ij, at each phase.
-
-    weights maps node keys to a weight, one for all phases or one per phase.
-    spectra maps each node key to the density of its current and each pair of
-    keys, in the order of weights, to the density of their difference, one
-    value per phase.
-    """
+def _quadratic_form(weights, spectra):
     keys = list(weights)
     pairs = [first + second for index, first in enumerate(keys) for second in keys[index + 1:]]
     missing = [key for key in keys + pairs if key not in spectra]
@@ -122,9 +115,33 @@ def weighted_density(weights, spectra):
             cross = 0.5 * (densities[first] + densities[second] - densities[first + second])
             total = total + 2 * gains[first] * gains[second] * cross
     scale = sum(np.abs(gains[key] ** 2 * densities[key]) for key in keys)
+    return total, scale
+
+
+def weighted_density(weights, spectra):
+    """One-sided density of sum_i w_i i_i, that is sum_ij w_i w_j S_ij, at each phase.
+
+    weights maps node keys to a weight, one for all phases or one per phase.
+    spectra maps each node key to the density of its current and each pair of
+    keys, in the order of weights, to the density of their difference, one
+    value per phase.
+    """
+    total, scale = _quadratic_form(weights, spectra)
     if np.any(total < -1e-3 * np.max(scale)):
         raise ValueError("the weighted density is negative, so the cross-spectra are inconsistent")
     return np.maximum(total, 0.0)
+
+
+def weighted_parts(weights, groups):
+    """Mean over the phases of sum_ij w_i w_j S_ij for each group of sources.
+
+    groups maps a group name to spectra as weighted_density takes them, each
+    holding only that group's part of every density. The form is linear in the
+    densities, so the parts add up to the whole. A part is not clipped at
+    zero, because the slow excess of a group of white sources can read
+    slightly negative.
+    """
+    return {name: float(np.mean(_quadratic_form(weights, spectra)[0])) for name, spectra in groups.items()}
 
 
 def correlated_flicker(dc_terms, spectra, q_max, offset):

@@ -26,7 +26,7 @@ def oscillator(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def start(oscillator):
-    return inject.settle(oscillator, TARGETS, 8e-9, 200e-9)
+    return inject.settle(oscillator, TARGETS, 8e-9, 600e-9)
 
 
 @pytest.fixture(scope="module")
@@ -55,7 +55,8 @@ def test_sequential_isf(sequence):
 
 def test_reference_without_zero_charge_sources_fails(oscillator, start, q_max):
     with pytest.raises(ISFError, match="breakpoints"):
-        inject.sequential_isf(oscillator, start, "tank", q_max, name="unshared", reference_sources=False)
+        inject.single_packet_isf(oscillator, start, "tank", q_max, [0], name="unshared",
+                                 reference_sources=False)
 
 
 def test_single_packets_match_sequence(oscillator, start, q_max, sequence):
@@ -75,9 +76,9 @@ def test_reversed_injection_flips_sign(oscillator, start, q_max):
 
 
 def test_coarse_steps_between_packets(oscillator, start, q_max, sequence):
-    # 2 ps between packets and at most 1 ps within 25 ps of each packet
+    # the isf bench's steps: 2 ps between packets and at most 1 ps within 25 ps of each packet
     coarse = replace(oscillator, max_step=2e-12, margin=25e-12)
-    coarse_start = inject.settle(coarse, TARGETS, 8e-9, 200e-9, name="coarse_settle")
+    coarse_start = inject.settle(coarse, TARGETS, 8e-9, 600e-9, name="coarse_settle")
     result = inject.sequential_isf(coarse, coarse_start, "tank", q_max, name="coarse")
     assert result.gamma_rms == pytest.approx(np.sqrt(0.5), rel=0.03)
     assert abs(result.c0) < 0.03
@@ -104,7 +105,7 @@ def slow(tmp_path_factory):
     circuit = f"xls out lcslow\n.ic v(xls.tank)={AMPLITUDE} v(xls.slow)=-1.63m"
     oscillator = inject.Oscillator(f".include {SLOW_FIXTURE}", circuit, ("v(xls.tank)",),
                                    folder=tmp_path_factory.mktemp("slow"), workers=2)
-    start = inject.settle(oscillator, {"tank": ("xls.tank", "0")}, 8e-9, 520e-9)
+    start = inject.settle(oscillator, {"tank": ("xls.tank", "0")}, 8e-9, 600e-9)
     return oscillator, start, CAPACITANCE * start.amplitude
 
 
@@ -122,9 +123,12 @@ def test_slow_node_fails_drift_check(slow):
 
 
 def test_slow_node_unchecked_reads_c0_low(slow):
-    # without the drift check the sequence misses half of c0 while the sizes still agree
+    # Without the drift check the sequence misses half of c0. The sizes then differ by more than
+    # the 5 % allowed, because the large packets' block reads the slow tails of the small one,
+    # which had the other sign.
     oscillator, start, q_max = slow
-    result = inject.sequential_isf(oscillator, start, "tank", q_max, drift=np.inf, name="unchecked")
+    result = inject.sequential_isf(oscillator, start, "tank", q_max, drift=np.inf, tolerance=np.inf,
+                                   name="unchecked")
     assert result.c0 == pytest.approx(-0.22, abs=0.05)
-    assert isf.check_agreement(*result.by_size.values()) < 0.01
+    assert isf.check_agreement(*result.by_size.values(), tolerance=np.inf) > 0.05
     assert result.drift > 0.05

@@ -66,6 +66,18 @@ def test_uniform_resampling():
     assert isf.uniform(phases, truth(phases)) == pytest.approx(truth(GRID), abs=1e-9)
 
 
+def test_paired_readings_taken_apart():
+    # two runs a quarter radian either side of the grid, read as the mean of both samples
+    truth = lambda x: np.cos(x) - 0.3 + 0.2 * np.sin(3 * x)
+    leading, trailing = GRID + 0.25, GRID - 0.25
+    share = np.full(32, 0.52)
+    readings = share * truth(leading) + (1 - share) * truth(trailing)
+    assert isf.uniform_pairs(leading, trailing, share, readings) == pytest.approx(truth(GRID), abs=1e-9)
+    assert np.max(np.abs(isf.uniform(GRID, readings) - truth(GRID))) > 0.02
+    with pytest.raises(ISFError, match="samples"):
+        isf.uniform_pairs(leading[:31], trailing, share, readings)
+
+
 def test_sign_combination():
     error = 0.05 * np.ones(32)
     gamma = np.cos(GRID)
