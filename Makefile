@@ -29,7 +29,7 @@ mimcheck:
 
 # main job: the VCO at the typical corner
 vco: deps layout
-	@echo "vco: frequency, amplitude, swing, current and duty at code 100, vtune = vdd/2 (about 1 minute)"
+	@echo "vco: frequency, amplitude, swing, current and duty at code 100, vtune = vdd/2 (under a minute)"
 	signoff sim signoff/vco.toml vco --corner tt --samples 0 --out build/vco/vco
 	@echo "isf: band and vtune search for 2.45 GHz, ISF injection and phase noise estimate (about 10 minutes)"
 	signoff sim signoff/vco.toml isf --corner tt --samples 0 --out build/vco/isf

@@ -17,11 +17,15 @@ GATE_SHIFT_A = 5e-6
 TARGETS = {"tankp": (TANKP, "0"), "ntail": (NTAIL, "0")}
 SIZES = (0.005, 0.02)                               # packet charges as fractions of q_max
 SPACING = 18                                        # cycles between packets, for the drift check
-REST = 2                                            # more spacings between blocks of packets
+REST = 4                                            # more spacings between blocks of packets
 LEAD = 7                                            # cycles from the settled start to the first packet
-STEP = 2e-12                                        # largest step between packets
+# Newton stops within reltol, and two runs that stop at different points within it jitter their
+# delays by femtoseconds, which at the default reltol needs 2 ps steps to stay small. A reltol a
+# hundred times tighter with trtol a hundred times looser leaves the step control as it was.
+STEP = 4e-12                                        # largest step between packets
 PACKET_STEP = 1e-12                                 # largest step within MARGIN of a packet
 MARGIN = 25e-12
+TOLERANCES = ".option reltol=1e-5 trtol=700"
 
 
 def coil():
@@ -250,6 +254,8 @@ def noise_deck(name, title, circuit, control, outputs):
 # and of the difference, because ngspice cannot take the noise of a sum.
 
 def gate_sensitivity(setting):
+    # A step of the current within one run read 7 to 9 % less sensitivity 40 ns later, so each
+    # current has a settled run of its own.
     bias = vcorun.net(GATE_BIAS)
     runs = {}
     for sign in (-1, 1):
@@ -293,7 +299,7 @@ def main():
     print(f"vtune_v = {found['vtune']:.4f}")
 
     # ISF
-    oscillator = inject.Oscillator(vcorun.transient_header(), vcorun.circuit(setting, vcorun.KICK), vcorun.TANK,
+    oscillator = inject.Oscillator(f"{vcorun.transient_header()}\n{TOLERANCES}", vcorun.circuit(setting, vcorun.KICK), vcorun.TANK,
                                    where["dir"] / "isf", max_step=STEP, packet_step=PACKET_STEP,
                                    margin=MARGIN, workers=2, initial="op", spiceinit=vcorun.SPICEINIT)
     start, bias = settled_start(oscillator, found["frequency"])

@@ -18,6 +18,17 @@ def settled(name, setting, extra=""):
     return run["frequency"]
 
 
+def pair(name, code, tunes):
+    """Frequencies of one run read once settled and again 40 ns after a step, each checked as settled."""
+    vdd = vcorun.corner()["vdd"]
+    segments = [(code, tunes[0], vcorun.SETTLE + WINDOW), (code, tunes[1], TUNE_SETTLE + WINDOW)]
+    readings = vcorun.stepped(name, vdd, segments, window=WINDOW, cycles=20)
+    for reading in readings:
+        vcorun.check_settled(reading["label"], reading["settling"])
+        print(f"gate_error_mv = {reading['settling']['gate_error_mv']:.4f}")
+    return [reading["frequency"] for reading in readings]
+
+
 def main():
     vdd = vcorun.corner()["vdd"]
     found = vcorun.find_setting()
@@ -36,17 +47,13 @@ def main():
     # One run reads vtune - 50 mV once settled and vtune + 50 mV after the step. The step moves
     # neither the bias nor the tail gate, and the varactor gates are back within 1 mV of vgb
     # after 40 ns.
-    low, high = vcorun.stepped("push_vt", vdd, [(code, vtune - STEP_V, vcorun.SETTLE + WINDOW),
-                                                (code, vtune + STEP_V, TUNE_SETTLE + WINDOW)],
-                               window=WINDOW, cycles=20)
-    for reading in (low, high):
-        vcorun.check_settled(reading["label"], reading["settling"])
-        print(f"gate_error_mv = {reading['settling']['gate_error_mv']:.4f}")
-    kvco = abs(high["frequency"] - low["frequency"]) / (2 * STEP_V)
+    low, high = pair("push_vt", code, [vtune - STEP_V, vtune + STEP_V])
+    kvco = abs(high - low) / (2 * STEP_V)
 
     # TAIL CURRENT STEP
     # The extra current into ntail starts with en. Held from the operating point it would leave the
-    # disabled core in another state in each run.
+    # disabled core in another state in each run. Stepped within one run, the frequency read 6 %
+    # less change 40 ns after the step, so each current has a run of its own.
     current = {}
     for sign in (-1, 1):
         source = f"idfdi 0 {NTAIL} dc 0 pwl(0 0 1n 0 1.1n {sign * STEP_A:.6e})"

@@ -724,7 +724,8 @@ CI over two hours on two cores
   96.7 MHz/V at tt (one ``push`` run at each step). The second circuit fault is caught at the
   vco bench's supply_current, a tt-only row, so it costs one short run.
 - Still over: ``.ci/run`` of commit e07dd78 on two cores took 2 h 11 min (245 CPU minutes),
-  green. The isf packet runs and the 2.45 GHz searches of isf and push are left to cut.
+  green. The isf packet runs and the 2.45 GHz searches of isf and push were cut later (the four
+  entries that follow).
 
 Band search of two minutes a corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -747,6 +748,10 @@ Band search of two minutes a corner
   against 41.23 and 86.52 against 86.48 MHz/V.
 - Still open: the survey's curve misses the settled frequency by 1.5 to 3 MHz, so one settled
   step is not enough.
+- Tried and not kept: the tail current step of ``push`` and the two gate-bias currents of
+  ``isf``'s gate sensitivity, each stepped within one run as Kvco is. 40 ns after the step the
+  frequency read 6 % less change (dfdi 36.1 against 38.3 MHz/mA at tt) and the gate sensitivity
+  7 to 9 % less than from settled runs, so each current keeps a run of its own.
 
 Noise kicks as breakpoints
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -764,15 +769,19 @@ Noise kicks as breakpoints
   kick stops. Up to there each kick draws what it drew before. The kicks stop and restart
   together, because with the first kick restarted alone the second kick's run drew the first
   kick's numbers one sample late, and the two t90 agreed within 0.14 % at tt and ff_hot.
-- Result (one run of each bench at tt, old against new): ``vco`` freq 2.4032 against 2.4021 GHz,
-  amplitude 1.0416 against 1.0437 V, swing 105.56 % in both, current 4.1751 against 4.1753 mA,
-  duty 51.298 against 51.273 %. ``startup`` t90 after enable 8.040 against 8.042 ns, from the
-  second kick 8.434 against 8.435 ns (kick_spread 4.90 against 4.88 %), after the en pulse 7.417
-  against 7.445 ns, settle_ramp 262.3 against 263.5 ns, settle_iref 175.6 against 176.4 ns,
-  peak 1.0389 against 1.0437 V, gm_rp, currents and filter noise unchanged. At ff_hot the second
-  kick's run no longer draws its old numbers (t90 9.17 against 9.57 ns, kick_spread 8.84 against
-  4.37 %), so the stream's position after the first run depends on more than the count of kick
-  samples. That was not traced further. Both sequences stay fixed from run to run.
+- Result (the CI runs of commits 4326c0f and 7e1c988, old against new): ``vco`` at tt reads
+  2.4032 against 2.4021 GHz, amplitude 1.0416 against 1.0437 V, swing 105.56 % in both, current
+  4.1751 against 4.1753 mA and duty 51.298 against 51.273 %, and the mismatch samples and the
+  other corners move alike (amplitude by up to 0.2 %). In ``startup`` the first kick's t90
+  is the old one within 3 ps at every corner, and the second kick's at tt, ss_cold and ff_cold,
+  but it moved from 12.80 to 13.22 ns at ss_hot and from 9.17 to 9.57 ns at ff_hot, so the random
+  stream's position in the second kick's run depends on more than the count of kick samples. That
+  was not traced further. kick_agreement moved from 4.09 to 7.46 % at ss_hot and from 8.84 to
+  4.37 % at ff_hot and is the old figure elsewhere. The t90 after the en pulse draws new numbers
+  and moved by up to 0.49 ns. settle_after_ramp and settle_after_reference moved by up to 1.6 ns,
+  tail_headroom by up to 1.7 mV, because the runs no longer damp the tank at breakpoints after the
+  kicks stop (the peak at tt is 1.0437 instead of 1.0389 V). Both sequences stay fixed from run to
+  run.
 - Note that kick_agreement compares two draws. Other pairs of draws of the same density (sgauss
   sequences in a trial bench at tt, ss_cold, ss_hot and ff_hot, not kept) gave kick_spread from
   0.3 to 12.7 %, the largest at ff_hot, so the row holds with the draws it has and does not bound
@@ -789,3 +798,86 @@ Bank fault caught by a refusal
   its own settling rows for the tail gate and the varactor gates. The fault is aimed at that row.
 - Result: 63.45 MHz on the design and -298.3 MHz with the fault, where the core sees codes 110
   and 001, with the gates settled in both (35 CPU s a run).
+
+ISF packet runs paired
+~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: ``isf`` of commit 96e58d2 took 1,225 CPU s at tt and 1,245 s at ss_hot, most of it in
+  nine packet runs of about 106 s: a reference and one run for each target, size and sign, each
+  settling 180 ns through the enable sequence before its 32 packets.
+- Fix: two packet runs. Each carries a block of 32 packets for every target and size, the small
+  blocks first, the sign alternating from block to block and four spacings of rest between
+  blocks (below). The second run carries every packet with the opposite sign, so each run is the
+  other's reference: a reading is Gamma times the charge difference, and the even-order terms of
+  the two signs cancel as before. The drift check holds each block to its own shifts. The packet
+  runs take the KLU solver (the same time points, 22 % faster on the settling deck).
+- Tried on the way, each an isf run at tt unless named: packets 10 cycles apart drifted by 7 to
+  9 % across the reading window and 16 cycles apart by up to 2.35 % at ntail at ss_hot, so the
+  spacing stays 18. With the blocks in target order, ntail's small block read the slow tails of
+  tankp's large one and the sizes differed by 5.5 %. With one sign for every block, the two runs
+  drifted up to 1.16 rad apart in phase. A reading then holds the ISF at both runs' phases, so
+  the fit takes each reading's basis at both (``isf.uniform_pairs``) and the blocks alternate in
+  sign. Runs that far apart can also cross on either side of a packet next to a crossing, which
+  read as a 42 fs jump at one packet of ntail's large block at ss_cold and ff_cold (drift 3.0 and
+  3.5 %), so a crossing now counts only where both runs cross on the same side of each packet.
+- Then the steps: with two runs that each serve as the other's reference, Newton's stops within
+  reltol jitter the two runs' delays by femtoseconds, and at the default tolerances the steps
+  between packets had to stay at 2 ps. On the LC fixture 4 and 5 ps steps drifted by 5 to 7 %.
+  reltol 1e-6 with trtol 7,000 brought that to 0.36 %, but the VCO's two runs then took
+  different time points at 2 of 128 packets and the bench refused them. reltol 1e-5 with trtol
+  700, a hundred times tighter and a hundred times looser, leaves the step control as it was and
+  held at 4 ps. With two spacings of rest ntail drifted 1.88 % at ss_hot, from the first packet
+  of a block, so the rest is four spacings.
+- Result, one isf run of each at tt and ss_hot: the old way, the paired runs at 2 ps and the
+  paired runs at 4 ps that the bench keeps:
+
+  ===================  =======  =======  =======  =======  =======  =======
+  Figure               tt old   tt 2 ps  tt 4 ps  ss_hot   ss_hot   ss_hot
+                                                  old      2 ps     4 ps
+  ===================  =======  =======  =======  =======  =======  =======
+  Gamma_rms at tankp   0.4886   0.4896   0.4896   0.4538   0.4545   0.4548
+  c0 at tankp          -0.4770  -0.4753  -0.4738  -0.3918  -0.3916  -0.3911
+  Gamma_rms at ntail   0.5106   0.5110   0.5103   0.4148   0.4158   0.4156
+  c0 at ntail          -1.0122  -1.0122  -1.0108  -0.8228  -0.8246  -0.8241
+  pn_1mhz_dbc          -118.95  -118.94  -118.95  -119.84  -119.82  -119.82
+  ===================  =======  =======  =======  =======  =======  =======
+
+  At 4 ps Gamma_rms and c0 agree with the old way within 0.7 % and the phase noise within
+  0.02 dB. The sizes agree within 1.74 and 1.27 % at tt (0.13 and 0.36 % before). The 4 ps runs
+  held at every corner (one run each, ``signoff sim ... isf`` at the five corners): the sizes
+  within 1.74 % and the drift within 1.77 %, at ntail at ss_hot, where the ntail ISF and so the
+  shifts are smallest. That is close to the 2 % the drift check allows. At tt the worst drift
+  is 1.08 %, against 0.93 % at 2 ps and 0.91 % the old way. The bench took 495 CPU s at
+  tt against 1,225 s before (``/usr/bin/time``, pytest sharing the machine for part of it).
+- The LC fixture holds the new way to its known answers (``tests/test_fixture.py``: Gamma_rms
+  of 1/sqrt(2), +1 and -1 at the edges, single packets). The slow fixture still fails the drift
+  check, and without it now also fails the sizes check (7.7 %).
+
+Phase noise without its sources
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: at tt the isf bench gave -119.0 dBc/Hz against -131.4 dBc/Hz from Leeson with F = 1,
+  the coil alone and the measured amplitude, and did not say which sources held it (design
+  review of the drawn core, finding 37).
+- Fix: every .noise source is put in a group by the nets and model of its instance, because the
+  extracted core numbers its devices (pair fingers by their gates on the tank, bank and varactor
+  parts by their nets, the tail by its gate, the filter as the resistor chain from pbias to the
+  tail gate with what hangs on it). The white, slow and varactor gate terms are linear in the
+  densities, so each group's part of them adds up to the total, which the bench checks within
+  0.1 %. ``tests/test_sources.py`` holds the grouping to two small netlists.
+- Result (isf at tt and ss_hot, in percent of the total):
+
+  ==================  ====  ======
+  Group               tt    ss_hot
+  ==================  ====  ======
+  varactor gate bias  27.6  9.4
+  tail                25.4  37.7
+  nfet pair           20.5  21.0
+  pfet pair           10.1  13.8
+  coil                7.9   15.2
+  bias                6.3   0.9
+  tail gate filter    1.5   0.0
+  bank switches       0.5   1.4
+  varactor, rest      0.2   0.7
+  ==================  ====  ======
+

@@ -58,16 +58,16 @@ def window_offsets(reference, perturbed, centres, period, half_width=5e-12, wind
     starts = centres - half_width
     ends = np.append(starts[1:], reference[-1] + period / 4)
     matched = _nearest(reference, perturbed)
-    earlier, later_of = np.minimum(perturbed, matched), np.maximum(perturbed, matched)
+    earliest, latest = np.minimum(perturbed, matched), np.maximum(perturbed, matched)
 
-    first = np.nonzero(later_of < starts[0])[0][-window:]
+    first = np.nonzero(latest < starts[0])[0][-window:]
     if first.size < window:
         raise ISFError(f"fewer than {window} crossings before the first packet")
     previous = delay(first).mean()
 
     shifts, moves = [], []
     for centre, end in zip(centres, ends):
-        later = np.nonzero((earlier > centre + half_width) & (later_of < end))[0]
+        later = np.nonzero((earliest > centre + half_width) & (latest < end))[0]
         if later.size < settle + window:
             raise ISFError(f"packet at {centre:.6e} s is followed by {later.size} crossings, "
                            f"{settle + window} are needed")

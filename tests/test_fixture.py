@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from benches import isf as bench
 from tank import inject, isf, waveform
 from tank.isf import ISFError
 
@@ -76,8 +77,9 @@ def test_reversed_injection_flips_sign(oscillator, start, q_max):
 
 
 def test_coarse_steps_between_packets(oscillator, start, q_max, sequence):
-    # the isf bench's steps: 2 ps between packets and at most 1 ps within 25 ps of each packet
-    coarse = replace(oscillator, max_step=2e-12, margin=25e-12)
+    # the isf bench's steps and tolerances between packets, at most 1 ps within its margin
+    coarse = replace(oscillator, header=f"{oscillator.header}\n{bench.TOLERANCES}", max_step=bench.STEP,
+                     margin=bench.MARGIN)
     coarse_start = inject.settle(coarse, TARGETS, 8e-9, 600e-9, name="coarse_settle")
     result = inject.sequential_isf(coarse, coarse_start, "tank", q_max, name="coarse")
     assert result.gamma_rms == pytest.approx(np.sqrt(0.5), rel=0.03)

@@ -207,6 +207,24 @@ def test_window_offsets_of_a_late_shift():
     assert isf.drift_ratios(shifts, moves).max() == pytest.approx(late, rel=0.05)
 
 
+def test_window_of_runs_far_apart_in_phase():
+    # The first run crosses 0.03 periods before the second packet and the second run 0.01 after
+    # it, so that crossing is left out of the first packet's window.
+    cycles = np.arange(60.0)
+    centres = np.array([10.5, 28.03])
+
+    def run(offset, steps):
+        crossings = cycles + offset
+        for centre, step in zip(centres, steps):
+            crossings = np.where(crossings > centre, crossings + step, crossings)
+        return crossings
+
+    leading, trailing = run(-0.02, [-0.01, -0.05]), run(0.04, [0.01, 0.05])
+    shifts, moves = isf.window_offsets(trailing, leading, centres, 1.0, half_width=0.005)
+    assert shifts == pytest.approx([-0.02, -0.1], abs=1e-12)
+    assert moves == pytest.approx([0.0, 0.0], abs=1e-12)
+
+
 def test_unsettled_sequence_fails():
     settled = synthetic_runs(np.cos, 0.02 * Q_MAX, lag=0.1, ratio=0.5)
     isf.measure(*settled, 0.02 * Q_MAX, Q_MAX, PERIOD)
