@@ -31,7 +31,7 @@ mimcheck:
 vco: deps layout
 	@echo "vco: frequency, amplitude, swing, current and duty at code 100, vtune = vdd/2 (under a minute)"
 	signoff sim signoff/vco.toml vco --corner tt --samples 0 --out build/vco/vco
-	@echo "isf: band and vtune search for 2.45 GHz, ISF injection and phase noise estimate (about 10 minutes)"
+	@echo "isf: band and vtune search for 2.45 GHz, ISF injection and phase noise estimate (about 6 minutes)"
 	signoff sim signoff/vco.toml isf --corner tt --samples 0 --out build/vco/isf
 
 pytest:

@@ -108,8 +108,8 @@ open and their first stages are held high, so outp and outn sit low. The VCO the
 
 When en rises, a start timer bypasses the tail gate filter and holds the varactor gates on
 their bias for 140 to 160 ns, so the tail current is on at once. The differential amplitude
-reaches 90 % of its final value within 8.4 ns at tt and 12.8 ns at ss_hot, and every figure
-below is read after 180 ns. The bias settles within 262 ns (tt) to 304 ns (ss_hot) of a 100 ns
+reaches 90 % of its final value within 8.4 ns at tt and 13.2 ns at ss_hot, and every figure
+below is read after 180 ns. The bias settles within 264 ns (tt) to 304 ns (ss_hot) of a 100 ns
 supply ramp with en tied high, and within 176 ns (tt) to 216 ns (ss_hot) when the reference
 starts after en. The band code and vtune may change at any time. A code step settles within one cycle in the model, and the
 transistor benches allow 14 ns for a one-bit step and 56 ns for a three-bit step before a
@@ -118,7 +118,7 @@ reading.
 Results
 -------
 
-The figures below are from one ``.ci/run`` on a clean clone of commit e07dd78 with an empty
+The figures below are from one ``.ci/run`` on a clean clone of commit 1031ec4 with an empty
 HOME, which ended SIGNOFF PASS for ``signoff/core.toml`` and ``signoff/vco.toml``. They are
 extracted figures (the core extracted, the blocks beside it schematics), typed out of that run's
 ``values.csv`` by ``doc/results_table.py``. Where a bench reads a row several times at a corner
@@ -137,7 +137,7 @@ the worst is shown.
      - ff_hot
    * - function_tt
      - 2.3 to 2.6 GHz
-     - 2.403
+     - 2.402
      - 
      - 
      - 
@@ -145,9 +145,9 @@ the worst is shown.
    * - function
      - at least 90 % of vdd
      - 105.6
-     - 108.2
+     - 108.1
      - 105.3
-     - 104
+     - 103.9
      - 101.5
    * - coverage_low
      - at most 2.3 GHz
@@ -193,11 +193,11 @@ the worst is shown.
      - 2.867
    * - startup_time
      - at most 200 ns
-     - 8.434
-     - 9.179
-     - 12.8
-     - 5.916
-     - 9.983
+     - 8.435
+     - 9.18
+     - 13.22
+     - 5.917
+     - 9.985
    * - phase_noise
      - at most -108 dBc/Hz
      - -119
@@ -214,18 +214,18 @@ the worst is shown.
      - 
    * - flicker_corner_stretch (stretch)
      - at most 300 kHz
-     - 96.1
+     - 95
      - 
      - 
      - 
      - 
    * - pushing
      - at most 30 MHz/V
-     - 16.14
-     - 18.51
-     - 15.26
+     - 16.13
+     - 18.49
+     - 15.32
      - 12.78
-     - 8.843
+     - 8.796
    * - supply_current
      - at most 6 mA
      - 4.175
@@ -235,21 +235,21 @@ the worst is shown.
      - 
    * - amplitude_mismatch
      - 0.6 to 1.4 V peak, differential
-     - 
+     - 1.021 to 1.067
      - 
      - 
      - 
      - 
    * - asymmetry
      - 45 to 55 %
-     - 51.3
-     - 51.54
+     - 51.27
+     - 51.53
      - 50.88
-     - 51.28
+     - 51.27
      - 51.3
    * - asymmetry_mismatch
      - 45 to 55 %
-     - 
+     - 50.82 to 51.67
      - 
      - 
      - 
@@ -284,18 +284,18 @@ the worst is shown.
      - 1.932
    * - tail_gate_settled
      - -1 to 1 mV
-     - -0.2378
-     - -0.2197
-     - -0.2644
-     - -0.2404
-     - -0.2471
+     - -0.2362
+     - -0.2168
+     - -0.2564
+     - -0.2402
+     - -0.2464
    * - varactor_gates_settled
      - -2 to 2 mV
-     - 0.0325
-     - 0.0184
-     - 0.2022
-     - 0.0931
-     - 0.0732
+     - 0.0202
+     - 0.0558
+     - 0.0394
+     - 0.0033
+     - -0.0136
    * - tune_gates_settled
      - -2 to 2 mV
      - 1.213
@@ -305,11 +305,11 @@ the worst is shown.
      - 0.7905
    * - tail_headroom
      - at least 0.3 V
-     - 0.6105
-     - 0.3913
-     - 0.4497
-     - 0.7886
-     - 0.8546
+     - 0.6091
+     - 0.3902
+     - 0.4488
+     - 0.7868
+     - 0.8531
    * - tail_filter_noise
      - at most -10 dB
      - -11.98
@@ -319,25 +319,46 @@ the worst is shown.
      - -12.09
    * - settle_after_ramp
      - at most 400 ns
-     - 262.3
-     - 296.2
+     - 263.5
+     - 297.4
      - 304.2
-     - 238.1
-     - 248
+     - 238.5
+     - 249.6
    * - settle_after_reference
      - at most 400 ns
-     - 175.6
-     - 177.7
-     - 216.4
-     - 140.3
-     - 175.4
+     - 176.4
+     - 179
+     - 216.5
+     - 141
+     - 176.6
    * - kick_agreement
      - at most 10 %
-     - 4.898
-     - 5.009
-     - 4.09
-     - 0.1703
-     - 8.839
+     - 4.883
+     - 5.005
+     - 7.465
+     - 0.171
+     - 4.367
+   * - band_order
+     - at least 30 MHz
+     - 63.45
+     - 
+     - 
+     - 
+     - 
+   * - order_tail_gate_settled
+     - -1 to 1 mV
+     - -0.2532
+     - 
+     - 
+     - 
+     - 
+   * - order_varactor_gates_settled
+     - -2 to 2 mV
+     - 0.499
+     - 
+     - 
+     - 
+     - 
 
 The rows are the specification's and the project's own. function_tt, supply_current and the
 phase noise stretch rows are judged at tt only. amplitude_mismatch and asymmetry_mismatch are
@@ -351,7 +372,7 @@ Typical curves
 .. figure:: tuning.png
 
    Frequency against vtune of every band code at tt, at ss_hot (the highest code lowest) and at
-   ff_cold (the lowest code highest). Extracted, tune bench of the CI run of e07dd78. The grey
+   ff_cold (the lowest code highest). Extracted, tune bench of the CI run of 1031ec4. The grey
    band is 2.3 to 2.6 GHz.
 
 .. figure:: bands.png
@@ -363,17 +384,17 @@ Typical curves
    Phase noise against offset at 2.45 GHz, ISF estimate. The isf bench gives each term at
    1 MHz; the white and varactor gate terms are drawn with a 1/f^2 slope and the slow term
    with 1/f^3, so away from 1 MHz the curves are an extrapolation. Extracted, isf bench of the
-   CI run of e07dd78.
+   CI run of 1031ec4.
 
 .. figure:: isf.png
 
    ISF of tankp and of the tail node ntail at tt, from charge packets at 32 phases. Extracted,
-   isf bench of the CI run of e07dd78.
+   isf bench of the CI run of 1031ec4.
 
 .. figure:: startup.png
 
    Differential tank voltage after en rises at 1 ns, at tt, code 000 and vtune 0 (model bench's
-   transistor run, extracted, CI run of e07dd78). The bench's current kick at 5 ns starts the
+   transistor run, extracted, CI run of 1031ec4). The bench's current kick at 5 ns starts the
    oscillation. The dashed line is the model's envelope with the time constant fitted in the
    same run.
 

@@ -769,17 +769,19 @@ Noise kicks as breakpoints
   kick stops. Up to there each kick draws what it drew before. The kicks stop and restart
   together, because with the first kick restarted alone the second kick's run drew the first
   kick's numbers one sample late, and the two t90 agreed within 0.14 % at tt and ff_hot.
-- Result (the CI runs of commits 4326c0f and 7e1c988, old against new): ``vco`` at tt reads
-  2.4032 against 2.4021 GHz, amplitude 1.0416 against 1.0437 V, swing 105.56 % in both, current
-  4.1751 against 4.1753 mA and duty 51.298 against 51.273 %, and the mismatch samples and the
-  other corners move alike (amplitude by up to 0.2 %). In ``startup`` the first kick's t90
-  is the old one within 3 ps at every corner, and the second kick's at tt, ss_cold and ff_cold,
-  but it moved from 12.80 to 13.22 ns at ss_hot and from 9.17 to 9.57 ns at ff_hot, so the random
+- Result (the CI runs of commits 4326c0f and 7e1c988, old against new): ``vco`` at tt reads 2.4032
+  against 2.4021 GHz, amplitude 1.0416 against 1.0437 V, swing 105.56 % in both, current 4.1751
+  against 4.1753 mA and duty 51.298 against 51.273 %, and the mismatch samples and the other
+  corners move alike (amplitude by up to 0.2 %). Its settling errors moved too (CI runs of commits
+  e07dd78 and 1031ec4), the varactor gates' by up to 0.16 mV (0.202 to 0.039 mV at ss_hot) and the
+  tail gate's by up to 8 uV, inside their 2 mV and 1 mV. In ``startup`` the first kick's t90 is
+  the old one within 3 ps at every corner, and the second kick's at tt, ss_cold and ff_cold, but
+  it moved from 12.80 to 13.22 ns at ss_hot and from 9.17 to 9.57 ns at ff_hot, so the random
   stream's position in the second kick's run depends on more than the count of kick samples. That
   was not traced further. kick_agreement moved from 4.09 to 7.46 % at ss_hot and from 8.84 to
-  4.37 % at ff_hot and is the old figure elsewhere. The t90 after the en pulse draws new numbers
-  and moved by up to 0.49 ns. settle_after_ramp and settle_after_reference moved by up to 1.6 ns,
-  tail_headroom by up to 1.7 mV, because the runs no longer damp the tank at breakpoints after the
+  4.37 % at ff_hot and is the old figure elsewhere. The t90 after the en pulse draws new numbers and
+  moved by up to 0.49 ns. settle_after_ramp and settle_after_reference moved by up to 1.6 ns,
+  tail_headroom by up to 1.8 mV, because the runs no longer damp the tank at breakpoints after the
   kicks stop (the peak at tt is 1.0437 instead of 1.0389 V). Both sequences stay fixed from run to
   run.
 - Note that kick_agreement compares two draws. Other pairs of draws of the same density (sgauss
@@ -865,16 +867,16 @@ Phase noise without its sources
   tail gate with what hangs on it). The white, slow and varactor gate terms are linear in the
   densities, so each group's part of them adds up to the total, which the bench checks within
   0.1 %. ``tests/test_sources.py`` holds the grouping to two small netlists.
-- Result (isf at tt and ss_hot, in percent of the total):
+- Result (isf at tt and ss_hot in the CI run of commit 1031ec4, in percent of the total):
 
   ==================  ====  ======
   Group               tt    ss_hot
   ==================  ====  ======
   varactor gate bias  27.6  9.4
-  tail                25.4  37.7
+  tail                25.3  37.6
   nfet pair           20.5  21.0
   pfet pair           10.1  13.8
-  coil                7.9   15.2
+  coil                8.0   15.3
   bias                6.3   0.9
   tail gate filter    1.5   0.0
   bank switches       0.5   1.4

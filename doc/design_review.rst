@@ -5,11 +5,13 @@ The plan was reviewed twice before design work. The first review found eight fau
 a failing case, and the plan was changed before any circuit was drawn. The second review read
 the corrected plan and the specification and raised four more cases. The first cut of the whole
 VCO was then reviewed (findings 9 to 20) and the revised plan once more (findings 21 to 25),
-and the drawn core raised the cases of the last table.
+the drawn core raised the cases of the fifth table, and the review of the drawn core (findings
+26 to 37) those of the last.
 The tables give each case, its severity, what was done and the run that covers it. Results name
 the run that made them. The first three tables give schematic figures from before the core was
 drawn, and the first two give the first cut's results as they stood, so where a later fix
-replaced a first-cut answer the third table says so. The last table gives extracted figures.
+replaced a first-cut answer the third table says so. The last two tables give extracted
+figures.
 
 First review
 ------------
@@ -234,3 +236,44 @@ a row says otherwise.
      - None yet. The tail's 480 fingers of 10 um by 2 um and their filter take 25,175 um2, the
        bank 14,440, the varactor 10,450, the pairs 1,088 and the pin channel about 6,300
      - ``signoff/core.toml``: 61,854 um2 (216.5 by 284.5 um). No row holds the area
+
+Review of the drawn core
+------------------------
+
+Three of its twelve findings are answered so far, in the benches and CI. Findings 26 to 30, 32,
+33, 35 and 36 (the tank's real resistance, current density, band margin, the buffer's load,
+code changes, the start timer's placement and the model's disabled state) are not yet answered
+and stand in the plan. Results are from the ``.ci/run`` of commit 1031ec4 named in the README's CI time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 32 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 31: CI takes 2 h 11 min on two cores, over the 120 minutes allowed
+     - high
+     - isf from two paired packet runs at 4 ps steps between packets, the start-up kicks stopped
+       once the tank has grown, a pulse kick in the vco bench, one survey run for the 2.45 GHz
+       search, Kvco from one run, KLU for the command benches' transients, the bank fault at a
+       short bench
+     - ``.ci/run`` on a clean clone pinned to two cores, with the CPU minutes of commit
+       4326c0f's run beside it (README, CI time). Commit 1031ec4: green in 52 min 37 s on two
+       cores, 103.1 CPU minutes, 45.7 % of the 225.6 of commit 4326c0f
+   * - 34: the bank fault is caught only because the tune bench refuses its readings
+     - medium
+     - ``benches/order.sp`` reads codes 011 and 100 at vtune = vdd/2 at tt, and the project row
+       band_order holds their difference to at least 30 MHz. The fault is aimed at that row
+     - Fault ``tests/faults/bank_bits_swapped.patch`` in ``signoff/vco.toml``: band_order reads
+       -298.3 MHz with the fault and 63.5 MHz without, with the gates settled in both. Caught
+   * - 37: phase noise is 9.4 dB above Leeson's F = 1 bound and the bench does not say which
+       source holds it
+     - medium
+     - isf sorts every .noise source into a group (nfet pair, pfet pair, tail, tail gate filter,
+       bias, varactor, varactor gate bias, bank switches, coil, the rest) and prints each
+       group's share, which add up to the total within 0.1 %
+     - ``isf`` at every corner, ``tests/test_sources.py``. At tt the varactor gate bias holds
+       27.6 %, the tail 25.3 %, the pairs 30.6 % and the coil 8.0 % of -118.95 dBc/Hz. The budget
+       of -118 dBc/Hz with the real resistance in waits for findings 26 and 28

@@ -69,7 +69,7 @@ def main():
     found = {}
     with open(VALUES) as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split("_sample_")[0]
+            corner = re.split(r"[ _]sample[ _]", record["where"])[0]   # "tt sample 3" counts at tt
             found.setdefault(record["row"], {}).setdefault(corner, []).append(float(record["value"]))
     rows = specs()
     missing = [name for name in rows if name not in found]

@@ -30,18 +30,21 @@ sees it.
 The core is drawn and extracted, and every VCO bench simulates the extracted core with the bias,
 buffers, coil and varwell as schematics. The extracted figures below come from one `.ci/run`
 (pytest, `make mimcheck`, and `signoff run` on `signoff/core.toml` and `signoff/vco.toml`) on a
-clean clone of commit e07dd78 with an empty HOME, pinned to six cores, which ended SIGNOFF PASS
+clean clone of commit 1031ec4 with an empty HOME, pinned to two cores, which ended SIGNOFF PASS
 for both configurations. Every row is met at every corner, and both circuit faults and the
-layout fault were caught. Every figure but pushing is identical to the run of commit 49c64a1
-before the model came (values.csv compared); pushing moved by at most 0.06 MHz/V with the push
-bench's step. signoff's own table labels these rows "met on the schematic", because the blocks beside the core
+layout fault were caught. Against the run of commit e07dd78 (the datasheet's tables of both
+runs compared), the tune, model and core figures are the same. The vco bench's figures moved by
+up to 0.2 % with its pulse kick, and startup's t90 by up to 0.5 ns and its settling times by
+up to 1.6 ns with its kicks stopped once the tank has grown, and isf and push read the same figures in fewer runs (design notes, noise kicks
+as breakpoints, band search of two minutes a corner and ISF packet runs paired).
+signoff's own table labels these rows "met on the schematic", because the blocks beside the core
 are not drawn. The schematic figures beside them are from the last run before the core was drawn
 (`.ci/run` on commit 05770a5), whose circuit had trim halves of 15.1 um and a varactor well of
 0.241 squares a finger. Phase noise and the 1/f^3 corner are ISF estimates.
 
 | Row | Limit | tt, extracted | Worst corner, extracted | Schematic, tt and worst | Status |
 |---|---|---|---|---|---|
-| function_tt, frequency at code 100, vtune = vdd/2 | 2.3 to 2.6 GHz | 2.403 | tt only | 2.409 | met |
+| function_tt, frequency at code 100, vtune = vdd/2 | 2.3 to 2.6 GHz | 2.402 | tt only | 2.409 | met |
 | function, buffered swing | at least 90 % of vdd | 105.6 | 101.5 at ff_hot | 105.6, 101.5 at ff_hot | met |
 | coverage_low | at most 2.3 GHz | 2.198 | 2.284 at ff_cold | 2.191, 2.282 at ff_cold | met |
 | coverage_high | at least 2.6 GHz | 2.709 | 2.613 at ss_hot | 2.732, 2.620 at ss_hot | met |
@@ -49,13 +52,13 @@ are not drawn. The schematic figures beside them are from the last run before th
 | amplitude_low | at least 0.6 V | 1.026 | 0.848 at ss_hot | 1.031, 0.860 at ss_hot | met |
 | amplitude_high | at most 1.4 V | 1.067 | 1.130 at ff_cold | 1.064, 1.131 at ff_cold | met |
 | gm_rp | at least 1.8 | 3.45 | 2.63 at ss_hot | 3.45, 2.64 at ss_hot | met |
-| startup_time | at most 200 ns | 8.4 | 12.8 at ss_hot | 8.3, 13.0 at ss_hot | met |
-| phase_noise at 1 MHz, 2.45 GHz | at most -108 dBc/Hz | -119.0 | -119.0 at tt | -118.6, -118.3 at ff_hot | met |
-| phase_noise_stretch | at most -115 dBc/Hz at tt | -119.0 | tt only | -118.6 | met (stretch) |
-| flicker_corner_stretch | at most 300 kHz at tt | 96 | tt only | 126 | met (stretch) |
+| startup_time | at most 200 ns | 8.4 | 13.2 at ss_hot | 8.3, 13.0 at ss_hot | met |
+| phase_noise at 1 MHz, 2.45 GHz | at most -108 dBc/Hz | -118.95 | -118.95 at tt | -118.6, -118.3 at ff_hot | met |
+| phase_noise_stretch | at most -115 dBc/Hz at tt | -118.95 | tt only | -118.6 | met (stretch) |
+| flicker_corner_stretch | at most 300 kHz at tt | 95 | tt only | 126 | met (stretch) |
 | pushing at 2.45 GHz | at most 30 MHz/V | 16.1 | 18.5 at ss_cold | 16.8, 19.3 at ss_cold | met |
 | supply_current | at most 6 mA at tt | 4.18 | tt only | 4.18 | met |
-| amplitude_mismatch, 20 samples | 0.6 to 1.4 V | 1.019 to 1.064 | tt only | 1.007 to 1.069 | met |
+| amplitude_mismatch, 20 samples | 0.6 to 1.4 V | 1.021 to 1.067 | tt only | 1.007 to 1.069 | met |
 | asymmetry, duty cycle | 45 to 55 % | 51.3 | 51.5 at ss_cold | 51.3, 51.5 at ss_cold | met |
 | asymmetry_mismatch, 20 samples | 45 to 55 % | 50.8 to 51.7 | tt only | 50.9 to 51.7 | met |
 | model_agreement, held-out settings | at most 1 % | 0.085 | 0.136 at ff_hot | not run | met |
@@ -71,21 +74,28 @@ review's cases:
 | kvco_max, over 0.2 V to vdd - 0.2 V | at most 150 MHz/V | 117.0 | 123.3 at ff_cold | 128.4, 137.1 at ff_cold | met |
 | oxide, varactors and bank switches | at most 1.98 V | 1.754 | 1.939 at ff_cold | 1.754, 1.938 at ff_cold | met |
 | tail_gate_settled (vco) | within 1 mV | -0.24 | -0.26 at ss_hot | -0.23, -0.25 at ss_hot | met |
-| varactor_gates_settled (vco) | within 2 mV | 0.03 | 0.20 at ss_hot | 0.11, 0.29 at ss_hot | met |
+| varactor_gates_settled (vco) | within 2 mV | 0.02 | 0.06 at ss_cold | 0.11, 0.29 at ss_hot | met |
 | tune_gates_settled | within 2 mV | 1.21 | 1.51 at ss_hot | 1.12, 1.55 at ss_hot | met |
-| tail_headroom, tail Vsd oscillating | at least 0.3 V | 0.611 | 0.391 at ss_cold | 0.610, 0.390 at ss_cold | met |
+| tail_headroom, tail Vsd oscillating | at least 0.3 V | 0.609 | 0.390 at ss_cold | 0.610, 0.390 at ss_cold | met |
 | tail_filter_noise at 1 MHz | at most -10 dB | -12.0 | -11.0 at ff_cold | -12.0, -11.0 at ff_cold | met |
-| settle_after_ramp, en tied high | at most 400 ns | 262 | 304 at ss_hot | 256, 297 at ss_hot | met |
+| settle_after_ramp, en tied high | at most 400 ns | 264 | 304 at ss_hot | 256, 297 at ss_hot | met |
 | settle_after_reference, en high | at most 400 ns | 176 | 216 at ss_hot | 169, 209 at ss_hot | met |
-| kick_agreement, two noise kicks | at most 10 % | 4.9 | 8.8 at ff_hot | 0.8, 10.5 at ss_cold | met |
+| kick_agreement, two noise kicks | at most 10 % | 4.9 | 7.5 at ss_hot | 0.8, 10.5 at ss_cold | met |
+| band_order, code 100 above code 011 at vdd/2 | at least 30 MHz | 63.5 | tt only | not run | met |
 
 At tt the phase noise sum is -121.1 dBc/Hz of white device and coil noise weighted by the
-measured ISFs, -123.7 dBc/Hz from the noise of the varactor gates' bias and -131.3 dBc/Hz of
-slow noise through the dc terms of the tank and ntail ISFs, in all -119.0 dBc/Hz. The tank ISF
-has a Gamma_rms of 0.49 and a c0 of -0.48 at tankp, the ntail ISF 0.51 and -1.01. Over the
-corners the total is -119.0 to -120.3 dBc/Hz and the 1/f^3 corner up to 238 kHz (ff_cold). At
-ss_hot the node currents hold no more at 1 MHz than at the carrier, so the isf bench finds no
-slow term there and prints a corner of 0.
+measured ISFs, -123.7 dBc/Hz from the noise of the varactor gates' bias and -131.4 dBc/Hz of
+slow noise through the dc terms of the tank and ntail ISFs, in all -118.95 dBc/Hz. The isf
+bench also sorts every noise source into a group and prints each group's share of that total,
+and the shares add up to it. At tt the varactor gate bias holds 27.6 %, the tail 25.3 %, the
+nfet pair 20.5 %, the pfet pair 10.1 %, the coil 8.0 %, the bias 6.3 %, the tail gate filter
+1.5 % and the bank switches 0.5 %. The coil alone would give about -130 dBc/Hz, so the pairs,
+the tail and the varactor gates' bias resistors are where the phase noise can be bought back.
+At ss_hot the tail holds 37.6 % and the coil 15.3 %. The tank ISF has a Gamma_rms of 0.49 and a
+c0 of -0.47 at tankp, the ntail ISF 0.51 and -1.01. Over the corners the total is -118.95 to
+-120.25 dBc/Hz and the 1/f^3 corner up to 236 kHz (ff_cold). At ss_hot the node currents hold
+no more at 1 MHz than at the carrier, so the isf bench finds no slow term there and prints a
+corner of 0.
 
 ![Tuning curves at tt, ss_hot and ff_cold](doc/tuning.png)
 
@@ -97,7 +107,7 @@ slow term there and prints a corner of 0.
 
 ![Start-up after en at tt](doc/startup.png)
 
-Kvco at the 2.45 GHz point is 97 MHz/V at tt and 41 to 87 MHz/V elsewhere (push), above the
+Kvco at the 2.45 GHz point is 96 MHz/V at tt and 41 to 87 MHz/V elsewhere (push), above the
 plan's 70 MHz/V, which was set for the body effect of an inversion-mode device that this
 varactor does not have. The frequency moves 38.3 MHz per mA of tail current at tt (26.0 to 40.2
 over the corners). The tail runs at 3.13 mA with 0.61 V across it at tt and 2.78 mA with 0.39 V
@@ -106,9 +116,9 @@ at ss_cold. With en low and the reference on, the tail runs into its dummy and t
 (startup).
 
 Three planted faults were caught in the CI run. The band MSB and LSB swapped where the VCO wires
-its pins to the core fails band_overlap at every corner, as no value: the tune bench refuses
-its readings because the swapped steps leave the varactor gates 2.7 mV off their bias at tt,
-and the frequencies it logged run out of code order (001 below 010, 100 above 011). The bias mirror's output
+its pins to the core fail band_order, a project row of the short order bench at tt: code 011
+reads 298.3 MHz below code 100 instead of 63.5 MHz above it, with the gates settled in both
+readings. The bias mirror's output
 leg drawn with 30 fingers instead of 15 fails supply_current, 7.05 mA at tt. It also moves the
 model: the model bench at tt on a patched copy (outside CI) fitted an amplitude of 1.518 V
 instead of 1.045 V, a Kvco of 61.9 instead of 74.4 MHz/V and a band step of 53.4 instead of
@@ -173,33 +183,44 @@ trim capacitor takes back.
 
 ## Bench CPU time
 
-One run of each bench at one corner on the extracted core, single-threaded, read from the run
-folders of the CI run named above (first file to last file of each run), while six runs shared
-six cores and a second CI run used the other two, so they are upper bounds.
+One run of each bench at one corner on the extracted core, read from the run folders of the CI
+run named above (first file to last file of each run). signoff ran two benches at a time on the
+two cores, and isf runs two ngspice runs at once for its packets and gate sensitivity, so the
+isf times hold a share of the other bench and the others are close to their CPU time.
 
 | Bench | Prints | Time per corner |
 |---|---|---|
-| vco | freq_ghz, swing_pct, idd_ma, amp_v, duty_pct, the gates' settling errors | 62 to 66 s (70 to 80 s for each of the 20 mismatch samples) |
-| tune | fmin_ghz, fmax_ghz, overlap_mhz, amp_min_v, amp_max_v, Kvco, reversal, oxide | 3 min 3 s to 3 min 14 s |
-| startup | gm_rp, t90_ns after enable, after an en pulse and from a second kick, headroom, currents, filter noise | 7 min 2 s to 7 min 21 s |
+| vco | freq_ghz, swing_pct, idd_ma, amp_v, duty_pct, the gates' settling errors | 24 to 28 s (22 to 28 s for each of the 20 mismatch samples) |
+| tune | fmin_ghz, fmax_ghz, overlap_mhz, amp_min_v, amp_max_v, Kvco, reversal, oxide | 2 min 47 s to 3 min 5 s |
+| startup | gm_rp, t90_ns after enable, after an en pulse and from a second kick, headroom, currents, filter noise | 2 min 57 s to 3 min 4 s |
 | cv | cv_mid_v, cv_span_ff, cv_reversal_ff, cv_q_mid (no row, not run by signoff) | 1 s |
-| push | pushing_mhz_per_v, kvco_mhz_per_v, dfdi_mhz_per_ma, gate_error_mv | 4 min 27 s to 6 min 23 s |
-| isf | pn_1mhz_dbc, corner_khz, gamma_rms and c0 per node, the parts of the sum | 20 min 59 s to 23 min 23 s |
-| model | freq_error_pct, fit_error_pct, kvco_mhz_per_v, band_step_mhz, amplitude_v, tau_start_ns | 2 min 19 s to 2 min 27 s |
-| core (`signoff/core.toml`) | tail_ma, tank_pf, gm_rp | 5 to 6 s |
+| push | pushing_mhz_per_v, kvco_mhz_per_v, dfdi_mhz_per_ma, gate_error_mv | 2 min 40 s to 4 min 13 s |
+| isf | pn_1mhz_dbc, corner_khz, gamma_rms and c0 per node, each source group's density and share, the parts of the sum | 5 min 29 s to 7 min 34 s |
+| model | freq_error_pct, fit_error_pct, kvco_mhz_per_v, band_step_mhz, amplitude_v, tau_start_ns | 1 min 53 s to 2 min 0 s |
+| order | band_order_mhz and the gates' settling errors, at tt only | 21 s |
+| core (`signoff/core.toml`) | tail_ma, tank_pf, gm_rp | 3 to 12 s |
 
-That CI run took 47 min 32 s on six cores and 252 CPU minutes (`/usr/bin/time`), with the
-other two cores busy; the run of commit 49c64a1 before the model took 31 min 31 s and 221 CPU
-minutes on eight idle cores. The push bench now takes the 5 ps step of the other command runs
-(design notes, CI over two hours on two cores), which saves about as much as the model bench
-and its fault add. A second `.ci/run` of the same commit on a clean clone, pinned to cores 0
-and 1 while the six-core run used the rest, was green with an identical values.csv but took
-2 h 11 min 9 s and 245 CPU minutes, with 6,819 s in the VCO's spec check and 948 s in its
-faults. That is 11 minutes over the 120 minutes allowed on two cores, and it is not mended.
-A last `.ci/run` of commit 20c31f7 on eight idle cores was green with the same values.csv in
-38 min 13 s and 244 CPU minutes, 8 minutes over the 30 minutes that CI aims at.
-The isf bench's packet runs, about 100 s each, and the 2.45 GHz searches of isf and push, about
-2.5 minutes each a corner, are where more time can be saved.
+The isf bench alone at tt took 495 CPU s (`/usr/bin/time`, on this machine), against 1,225 s
+for the bench of commit 96e58d2 (design notes, ISF packet runs paired).
+
+## CI time
+
+CI is held to a share of the CPU time of commit 96e58d2's CI on the same machine, user plus
+system time from GNU time (`/usr/bin/time -v`), so that it also lands on a machine of two
+cores. Both runs below were on clean clones with an empty HOME, on one eight-core machine on the
+same day.
+
+| Run | Cores | Wall time | CPU minutes | Share of 96e58d2 |
+|---|---|---|---|---|
+| commit 4326c0f, which is commit 96e58d2 with the copies of the bias, buffer and pith_tank limits files that `signoff run` compares with the lock | six (`taskset -c 2-7`) | 42 min 36 s | 225.6 (13,434.7 s user, 102.0 s system) | the reference |
+| commit 1031ec4 | two (`taskset -c 0,1`) | 52 min 37 s | 103.1 (6,131.4 s user, 54.9 s system) | 45.7 % |
+
+Both ended SIGNOFF PASS for `signoff/core.toml` and `signoff/vco.toml`. The plan allows 60 %
+now and 75 % once the drawn bias, buffers, top cell and calibration logic are in. A run of
+commit 7e1c988, before the isf bench's 4 ps steps, took 131.5 CPU minutes (58.3 %) and 66 min
+58 s on two cores. The vco bench of commit 96e58d2 at tt alone took 82.4 CPU s on this machine,
+which by the plan's shorter measure (1.8 CPU minutes of CI a CPU second) gives 148 CPU minutes
+as the bound, and the run is within that too.
 
 ## Setting up and running
 
@@ -213,8 +234,8 @@ On a fresh machine two commands do all the set-up and the work:
 
 | Command | What it does | Wall time |
 |---|---|---|
-| `make vco` | installs the Python packages, draws and extracts the core, then runs the VCO at the typical corner and prints frequency, amplitude, current and the phase noise estimate | about 20 min (the isf bench) |
-| `.ci/run` | installs make, ngspice, Magic, Netgen and KLayout from Debian where missing (OpenVAF and signoff must be on the machine), then `make test`: the Python packages, pytest, the MIM check, the drawn core, `signoff run` on every configuration in `signoff/`, and the pending list | 38 min on eight cores (commit 20c31f7), 47 min on six with two busy and 2 h 11 min on two (commit e07dd78), measured on clean clones with an empty HOME |
+| `make vco` | installs the Python packages, draws and extracts the core, then runs the VCO at the typical corner and prints frequency, amplitude, current and the phase noise estimate | about 7 min (the isf bench) |
+| `.ci/run` | installs make, ngspice, Magic, Netgen and KLayout from Debian where missing (OpenVAF and signoff must be on the machine), then `make test`: the Python packages, pytest, the MIM check, the drawn core, `signoff run` on every configuration in `signoff/`, and the pending list | 53 min on two cores (commit 1031ec4), measured on a clean clone with an empty HOME (CI time above) |
 
 `make plots` redraws the PNG files in `doc/` from the last `signoff run`, and
 `python3 doc/results_table.py` types out the datasheet's results tables from its values. The
