@@ -150,7 +150,9 @@ model against its equations and runs its phase over 1000 cycles without drift.
 
 What is open is listed in `signoff/pending`, which `.ci/run` prints. The varactor departs from
 the inversion-mode device that the specification names, and two 'tool:' rows say what the
-extraction cannot carry (the MIM plate overlap and the varactor well resistance). Outside the
+extraction cannot carry (the MIM plate overlap and the varactor well resistance). The cells
+that are still schematics or not yet drawn (bias, buffer and the whole IP, pith_tank) stand there
+too, with the configurations that will judge them. Outside the
 locked corners, `make crossings` on the extracted core found coverage_low missed with low
 passives (2.347 GHz at ss and -40 C) and the start timer releasing the filter bypass just after
 the start-up bench's reading window opens at ss, -40 C and 1.98 V with high passives, which the
