@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 from benches import vcorun
+from layout import netlist
 from tank import inject, isf, noise
 
 OFFSET = 1e6
@@ -68,7 +69,7 @@ BLOCKS = {"xbias": "bias", "xvarwell": "varactor", "xcoil": "coil"}
 def subcircuits(text):
     """Ports and instance lines (name, nodes, model) of each subcircuit of a netlist."""
     found, current = {}, None
-    for line in text.lower().splitlines():
+    for line in netlist.lines(text.lower()):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
@@ -77,8 +78,8 @@ def subcircuits(text):
         elif words[0].startswith(".ends"):
             current = None
         elif current is not None and words[0].startswith("x"):
-            plain = [word for word in words[1:] if "=" not in word]
-            current["devices"].append((words[0], plain[:-1], plain[-1]))
+            nodes, model, _ = netlist.instance(line)
+            current["devices"].append((words[0], nodes, model))
     return found
 
 
@@ -171,7 +172,8 @@ def grouped_densities(vectors, core, name):
         words = element.split(".")
         path = ".".join(words[1:]) if len(words) > 1 and len(words[0]) == 1 else element
         density = np.asarray(value, dtype=float) ** 2
-        parts[source_group(path, core)] = parts[source_group(path, core)] + density
+        group = source_group(path, core)
+        parts[group] = parts[group] + density
         summed = summed + density
     total = np.asarray(vectors["onoise_spectrum"], dtype=float) ** 2
     if not np.allclose(summed, total, rtol=1e-6, atol=0):

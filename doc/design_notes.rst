@@ -883,3 +883,14 @@ Phase noise without its sources
   varactor, rest      0.2   0.7
   ==================  ====  ======
 
+
+Datasheet mismatch rows empty
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: the datasheet's results table, typed out of the CI run of commit e07dd78, showed no
+  figure for amplitude_mismatch and asymmetry_mismatch.
+- Cause: ``doc/results_table.py`` took a sample's corner from the text before ``_sample_``,
+  and values.csv names the samples ``tt sample 1`` to ``tt sample 20``, so they matched no
+  corner.
+- Fix: the script splits at ``sample`` with a space or an underscore either side. From the CI
+  run of commit 1031ec4 the rows show 1.021 to 1.067 V and 50.82 to 51.67 % at tt.

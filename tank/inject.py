@@ -469,7 +469,7 @@ def _packet_runs(oscillator, start, centres, runs, stop, folder):
     results = run_many(jobs, oscillator.workers)
 
     first = results[0]["time"]
-    for waves, plan in zip(results[1:], runs[1:]):
+    for waves in results[1:]:
         check_breakpoints(first, waves["time"], centres, oscillator.max_step, margin=margin, step=fine)
         check_same_steps(first, waves["time"], fine)
     delivered = []
@@ -533,9 +533,9 @@ def sequential_isfs(oscillator, start, q_max, names=None, sizes=(0.005, 0.02), c
     for number, (target, _) in enumerate(blocks):
         part = slice(number * count, (number + 1) * count)
         first[part], second[part] = given[indices[target]][part], taken[indices[target]][part]
-    _, gamma = isf.measure(trailing, leading, centres, first - second, q_max, period, drift=drift,
-                           block=count)
-    phases = (isf.packet_phases(leading, centres, period), isf.packet_phases(trailing, centres, period))
+    ahead_phases, gamma = isf.measure(trailing, leading, centres, first - second, q_max, period,
+                                      drift=drift, block=count)
+    phases = (ahead_phases, isf.packet_phases(trailing, centres, period))
     share = first / (first - second)
     shifts, moves = isf.window_offsets(trailing, leading, centres, period)
 
