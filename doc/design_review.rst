@@ -261,7 +261,8 @@ and stand in the plan. Results are from the ``.ci/run`` of commit 1031ec4 named 
        short bench
      - ``.ci/run`` on a clean clone pinned to two cores, with the CPU minutes of commit
        4326c0f's run beside it (README, CI time). Commit 1031ec4: green in 52 min 37 s on two
-       cores, 103.1 CPU minutes, 45.7 % of the 225.6 of commit 4326c0f
+       cores, 103.1 CPU minutes, 45.7 % of the 225.6 of commit 4326c0f. Commit b3a8756: green
+       in 49 min 17 s on two cores, 96.5 CPU minutes, 42.8 %
    * - 34: the bank fault is caught only because the tune bench refuses its readings
      - medium
      - ``benches/order.sp`` reads codes 011 and 100 at vtune = vdd/2 at tt, and the project row

@@ -217,9 +217,10 @@ day.
 | commit 4326c0f, which is commit 96e58d2 with the copies of the bias, buffer and pith_tank limits files that `signoff run` compares with the lock | six (`taskset -c 2-7`) | 42 min 36 s | 225.6 (13,434.7 s user, 102.0 s system) | the reference |
 | commit 1031ec4 | two (`taskset -c 0,1`) | 52 min 37 s | 103.1 (6,131.4 s user, 54.9 s system) | 45.7 % |
 | commit ce04f45, which adds to 1031ec4 only docs, their table script, a Makefile message and the pending list | six (`taskset -c 0-5`) | 18 min 57 s | 102.6 (6,100.3 s user, 56.4 s system) | 45.5 % |
+| commit b3a8756, the last run: ce04f45 with two small clean-ups of the isf code and a design note | two (`taskset -c 0,1`) | 49 min 17 s | 96.5 (5,743.9 s user, 49.1 s system) | 42.8 % |
 
-All three ended SIGNOFF PASS for `signoff/core.toml` and `signoff/vco.toml`, and the last two
-wrote the same values.csv. The plan allows 60 % now and 75 % once the drawn bias, buffers, top cell and calibration logic are in. A run of
+All four ended SIGNOFF PASS for `signoff/core.toml` and `signoff/vco.toml`, and the last three
+wrote the same values.csv. The two-core runs of the same figures differ by 6.8 % in CPU time. The plan allows 60 % now and 75 % once the drawn bias, buffers, top cell and calibration logic are in. A run of
 commit 7e1c988, before the isf bench's 4 ps steps, took 131.5 CPU minutes (58.3 %) and 66 min
 58 s on two cores. The vco bench of commit 96e58d2 at tt alone took 82.4 CPU s on this machine,
 which by the plan's shorter measure (1.8 CPU minutes of CI a CPU second) gives 148 CPU minutes
@@ -238,7 +239,7 @@ On a fresh machine two commands do all the set-up and the work:
 | Command | What it does | Wall time |
 |---|---|---|
 | `make vco` | installs the Python packages, draws and extracts the core, then runs the VCO at the typical corner and prints frequency, amplitude, current and the phase noise estimate | about 7 min (the isf bench) |
-| `.ci/run` | installs make, ngspice, Magic, Netgen and KLayout from Debian where missing (OpenVAF and signoff must be on the machine), then `make test`: the Python packages, pytest, the MIM check, the drawn core, `signoff run` on every configuration in `signoff/`, and the pending list | 53 min on two cores (commit 1031ec4) and 19 min on six (commit ce04f45), measured on clean clones with an empty HOME (CI time above) |
+| `.ci/run` | installs make, ngspice, Magic, Netgen and KLayout from Debian where missing (OpenVAF and signoff must be on the machine), then `make test`: the Python packages, pytest, the MIM check, the drawn core, `signoff run` on every configuration in `signoff/`, and the pending list | 49 min on two cores (commit b3a8756) and 19 min on six (commit ce04f45), measured on clean clones with an empty HOME (CI time above) |
 
 `make plots` redraws the PNG files in `doc/` from the last `signoff run`, and
 `python3 doc/results_table.py` types out the datasheet's results tables from its values. The
