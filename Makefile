@@ -48,7 +48,7 @@ signoff: layout
 test: deps pytest mimcheck signoff
 
 # shortest benches at the crossings outside the locked corners, not run by CI
-CROSSINGS := ss_cold_lowrc,ss_hot_lowrc,ff_hot_lowv,ff_cold_highrc,ss_cold_highv
+CROSSINGS := ss_cold_lowrc,ss_hot_lowrc,ff_hot_lowv,ff_cold_highrc,ff_hot_highrc,ss_cold_highv
 crossings: deps layout
 	signoff sim signoff/extra/crossings.toml vco startup tune cv --corner $(CROSSINGS) --samples 0 --out build/crossings
 

@@ -22,10 +22,10 @@ XRO von vss vss sky130_fd_pr__res_high_po w=1 l=5.1          ; 1.7 kohm, 50 mV
 XCN von vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 * FIXED TRIM
-* Brings code 000 at the least varactor to 1.69 pF (2.74 GHz at tt). It must shrink as the pairs
+* Brings code 000 at the least varactor to 1.66 pF (2.76 GHz at tt). It must shrink as the pairs
 * grow. The two halves face opposite ways, so each tank node carries one bottom plate.
-XCTP tankp tankn sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2     ; 0.41 pF
-XCTN tankn tankp sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2
+XCTP tankp tankn sky130_fd_pr__cap_mim_m3_1 w=12.82 l=14.2     ; 0.37 pF
+XCTN tankn tankp sky130_fd_pr__cap_mim_m3_1 w=12.82 l=14.2
 .ends bank
 
 * UNITS
@@ -37,9 +37,9 @@ XCTN tankn tankp sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2
 * for tens of nanoseconds.
 
 .subckt bank_unit1 tankp tankn bit voff von vss
-XCP tankp a sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2  ; 0.26 pF, 1 LSB of 0.11 pF in series
-XCN tankn b sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-XMS a bit b vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 12.7 ohm on, unit Q 40 (27 at ss_hot)
+XCP tankp a sky130_fd_pr__cap_mim_m3_1 w=12.14 l=11.2  ; 0.28 pF, 1 LSB of 0.11 pF in series
+XCN tankn b sky130_fd_pr__cap_mim_m3_1 w=12.14 l=11.2
+XMS a bit b vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=13 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 11.7 ohm on, unit Q 40 (27 at ss_hot)
 XRA a bitb vss sky130_fd_pr__res_high_po w=0.35 l=20 ; 20 kohm, switches in about 5 ns
 XRB b bitb vss sky130_fd_pr__res_high_po w=0.35 l=20
 XMDA a bit von vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -49,9 +49,9 @@ XMIP bitb bit voff voff sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 p
 .ends bank_unit1
 
 .subckt bank_unit2 tankp tankn bit voff von vss
-XCP tankp a sky130_fd_pr__cap_mim_m3_1 w=15.9 l=15.9  ; 0.52 pF, 2 LSB of 0.11 pF in series
-XCN tankn b sky130_fd_pr__cap_mim_m3_1 w=15.9 l=15.9
-XMS a bit b vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 6.4 ohm on, unit Q 40
+XCP tankp a sky130_fd_pr__cap_mim_m3_1 w=17.74 l=15.9  ; 0.58 pF, 2 LSB of 0.11 pF in series
+XCN tankn b sky130_fd_pr__cap_mim_m3_1 w=17.74 l=15.9
+XMS a bit b vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=27 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 5.7 ohm on, unit Q 40
 XRA a bitb vss sky130_fd_pr__res_high_po w=0.35 l=10 ; 10 kohm, switches in about 5 ns
 XRB b bitb vss sky130_fd_pr__res_high_po w=0.35 l=10
 XMDA a bit von vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -61,13 +61,13 @@ XMIP bitb bit voff voff sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 p
 .ends bank_unit2
 
 .subckt bank_unit4 tankp tankn bit voff von vss
-XCP tankp a sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5  ; 1.03 pF, 4 LSB of 0.11 pF in series
-XCN tankn b sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
-XMS a bit b vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=48 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 3.2 ohm on, unit Q 40
+XCP tankp a sky130_fd_pr__cap_mim_m3_1 w=24.33 l=22.5  ; 1.11 pF, 4 LSB of 0.11 pF in series
+XCN tankn b sky130_fd_pr__cap_mim_m3_1 w=24.33 l=22.5
+XMS a bit b vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=52 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 2.9 ohm on, unit Q 40
 XRA a bitb vss sky130_fd_pr__res_high_po w=0.35 l=5 ; 5 kohm, switches in about 5 ns
 XRB b bitb vss sky130_fd_pr__res_high_po w=0.35 l=5
-XMDA a bit von vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDB b bit von vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDA a bit von vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the others, for four times their charge
+XMDB b bit von vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMIN bitb bit von vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMIP bitb bit voff voff sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends bank_unit4

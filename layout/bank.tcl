@@ -63,14 +63,15 @@ proc bank_switch {nf x y exit} {
 }
 
 # Unit nfet with its diffusion stripes led out sideways over the ring, 1.3 um each side. Turned
-# over (flip 1) the gate contact is below and the ring strap above.
-proc bank_small {x y flip} {
-    set params {w 1 l 0.15 nf 1 guard 1 topc 1 botc 0 viagb 100}
+# over (flip 1) the gate contact is below and the ring strap above. A wider one is placed lower by
+# its extra width, so its gate contact and leads stay where a 1 um one has them.
+proc bank_small {x y flip {w 1}} {
+    set params [list w $w l 0.15 nf 1 guard 1 topc 1 botc 0 viagb 100]
     if {$flip} {
         dev sky130_fd_pr__nfet_01v8 $params $x $y 180
         set y1 $y
     } else {
-        dev sky130_fd_pr__nfet_01v8 $params $x $y
+        dev sky130_fd_pr__nfet_01v8 $params $x [expr {$y - ($w - 1) / 2.0}]
         set y1 [expr {$y - 0.3}]
     }
     rect metal1 [expr {$x - 1.45}] $y1 [expr {$x - 0.105}] [expr {$y1 + 0.3}]
@@ -91,16 +92,18 @@ proc draw_bank {} {
     # Units 2, trim, 4 and 1 from the bottom, one column a side with the bottom plate strips
     # toward the axis. Bottom plates are reached from below only there, because via2 is not
     # allowed under capm.
-    foreach {w x y} {15.9 9.48 10.15 14.2 8.63 28.15 22.5 12.78 49.45 11.2 7.13 67.9} {
-        dev $mim [list w $w l $w] -$x $y
-        dev $mim [list w $w l $w] $x $y h
+    # Each plate keeps its inner edge 2.26 um from the axis and grows outward.
+    foreach {w l y} {17.74 15.9 10.15 12.82 14.2 28.15 24.33 22.5 49.45 12.14 11.2 67.9} {
+        set x [expr {1.53 + $w / 2.0}]
+        dev $mim [list w $w l $l] -$x $y
+        dev $mim [list w $w l $l] $x $y h
     }
 
     # Tank straps
     # Via4 stays 0.6 um inside the top plates. At 0.2 um Magic reported MiM contact width
     # errors on the trim halves.
     foreach side {-1 1} {
-        foreach {x1 y1 y2} {-15.4 3.0 17.3 -15.4 21.4 34.9 -15.4 39.0 59.9 -13.0 63.1 72.7} {
+        foreach {x1 y1 y2} {-15.4 3.0 17.3 -14.4 21.4 34.9 -15.4 39.0 59.9 -13.0 63.1 72.7} {
             bank_box $side via4 $x1 $y1 -4.6 $y2
         }
     }
@@ -117,8 +120,8 @@ proc draw_bank {} {
 
     # LEVEL CAPACITORS
     dev $mim {w 50 l 50 wmax 50 lmax 50} -67.07 27.2
-    dev $mim {w 35 l 35 wmax 50 lmax 50} 44.59 19.7 h
-    dev $mim {w 35 l 35 wmax 50 lmax 50} 44.59 56.3 h
+    dev $mim {w 35 l 35 wmax 50 lmax 50} 46.49 19.7 h
+    dev $mim {w 35 l 35 wmax 50 lmax 50} 46.49 56.3 h
 
     # TRACKS
     # Unit numbers are the binary weights (unit 4 is XU2 on b2, unit 2 XU1, unit 1 XU0).
@@ -138,15 +141,15 @@ proc draw_bank {} {
 
     # XCI and XCO bottom plates
     bank_v2 -42.0 3.2
-    bank_v2 27.0 3.2
+    bank_v2 28.9 3.2
 
     # SWITCHES
     # The upper metal2 strap of each switch is a (tankp side), the lower one b. The b straps
     # are led out past the end of the a strap.
-    bank_switch 24 0.0 15.5 5.9
-    bank_switch 48 0.0 44.5 48.6
-    bank_switch 12 0.0 66.0 70.6
-    foreach {y a xs} {15.5 16.88 5.905 44.5 45.88 11.665 66.0 67.38 3.025} {
+    bank_switch 27 0.0 15.5 5.9
+    bank_switch 52 0.0 44.5 48.6
+    bank_switch 13 0.0 66.0 70.6
+    foreach {y a xs} {15.5 16.88 6.625 44.5 45.88 12.625 66.0 67.38 3.265} {
         set b [expr {2 * $y - $a}]
         rect via2 -2.1 [expr {$a - 0.2}] -0.75 [expr {$a + 0.2}]
         rect metal3 -2.13 [expr {$a - 0.23}] -0.72 [expr {$a + 0.23}]
@@ -175,12 +178,12 @@ proc draw_bank {} {
     bank_v2 -42.0 41.2
     bank_v1 12.0 41.2
     rect metal2 11.8 41.0 36.0 41.4
-    bank_v2 27.0 41.2
+    bank_v2 28.9 41.2
     rect metal1 -35.855 62.255 -3.0 62.485
-    rect metal1 -3.425 62.255 3.4 62.83
+    rect metal1 -3.665 62.255 3.665 62.83
     bank_v1 3.2 62.7
     rect metal2 3.0 62.5 36.0 62.9
-    bank_v2 27.0 62.7
+    bank_v2 28.9 62.7
     rect metal1 -13.85 18.67 13.85 18.9       ;# unit 2 switch ring
 
     # UNIT 2
@@ -204,8 +207,8 @@ proc draw_bank {} {
         bank_v1 [expr {$s * 10.2}] 14.65
         bank_box $s metal2 -10.4 14.46 -10.0 17.08
     }
-    rect metal2 -16.2 16.68 -5.9 17.08
-    rect metal2 6.2 16.68 16.2 17.08
+    rect metal2 -16.2 16.68 -6.625 17.08
+    rect metal2 6.925 16.68 16.2 17.08
 
     # UNITS 4 AND 1
     # Beside XCI on the tankp side and mirrored under XCO and XCN. On the tankp side the long
@@ -216,7 +219,7 @@ proc draw_bank {} {
         set orient [expr {$s < 0 ? 0 : "h"}]
         dev $res {w 0.35 l 5 guard 1 viagl 100} [expr {$s * 30.0}] 42.0 $orient
         dev $res {w 0.35 l 20 guard 1 viagl 100} [expr {$s * 35.0}] 54.35 $orient
-        bank_small [expr {$s * 27.5}] 44.3 0
+        bank_small [expr {$s * 27.5}] 44.3 0 2
         bank_small [expr {$s * 30.5}] 63.5 0
 
         # a and b lines to the switch straps
@@ -235,13 +238,13 @@ proc draw_bank {} {
         bank_v1 [expr {$s * 30.5}] 70.6
 
         # rings
-        bank_box $s metal1 -27.65 [expr {$s < 0 ? 41.1 : 41.0}] -27.35 43.2
+        bank_box $s metal1 -27.65 [expr {$s < 0 ? 41.1 : 41.0}] -27.35 42.2
         bank_box $s metal1 -35.855 41.1 -35.625 67.0
     }
-    rect metal2 -30.2 45.68 -11.665 46.08
-    rect metal2 11.965 45.68 30.2 46.08
-    rect metal2 -35.2 67.18 -3.0 67.58
-    rect metal2 3.325 67.18 35.2 67.58
+    rect metal2 -30.2 45.68 -12.625 46.08
+    rect metal2 12.925 45.68 30.2 46.08
+    rect metal2 -35.2 67.18 -3.265 67.58
+    rect metal2 3.565 67.18 35.2 67.58
     foreach {x y} {-30.0 38.5 -35.0 43.3 -28.8 44.15 -31.8 63.35} {
         bank_v1 $x $y
         bank_v2 $x $y
@@ -324,18 +327,18 @@ proc draw_bank {} {
     bank_v1 -62.05 3.2
 
     # Top plates of XCO (voff) and XCN (von)
-    rect metal4 62.5 20.0 64.9 20.6
-    bank_v3 64.6 20.3
-    bank_v2 64.6 20.3
-    bank_v1 64.6 20.3
-    bank_drop metal1 64.6 9.5 20.49
-    bank_v1 64.6 9.5
-    rect metal4 62.5 56.0 66.3 56.6
-    bank_v3 66.0 56.3
-    bank_v2 66.0 56.3
-    bank_v1 66.0 56.3
-    bank_drop metal1 66.0 7.7 56.49
-    bank_v1 66.0 7.7
+    rect metal4 64.4 20.0 66.8 20.6
+    bank_v3 66.5 20.3
+    bank_v2 66.5 20.3
+    bank_v1 66.5 20.3
+    bank_drop metal1 66.5 9.5 20.49
+    bank_v1 66.5 9.5
+    rect metal4 64.4 56.0 68.2 56.6
+    bank_v3 67.9 56.3
+    bank_v2 67.9 56.3
+    bank_v1 67.9 56.3
+    bank_drop metal1 67.9 7.7 56.49
+    bank_v1 67.9 7.7
 
     # XRF from voff to von, XRO from von to vss
     dev sky130_fd_pr__res_high_po_0p69 {w 1 wmax 1 l 22.225 nx 4 snake 1 guard 1 viagl 100} 72.0 25.0
