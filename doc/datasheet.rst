@@ -502,7 +502,7 @@ These stand in ``signoff/pending``, which CI prints:
   configuration judges Magic's netlist as it is.
 - The varactor wells' spreading resistance (0.438 squares a finger, about 5 ohm a side at tt)
   cannot be extracted and sits in a model cell beside the core.
-- Outside the locked corners, coverage_low misses with low passives at ss (2.347 GHz at -40 C,
+- Outside the locked corners, coverage_low misses with low passives at ss (2.346 GHz at -40 C,
   2.302 GHz at 125 C), and at ss, -40 C, 1.98 V with high passives the start timer releases just
   after the start-up bench's reading window opens, which the bench reads as no start-up.
 

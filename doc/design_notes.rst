@@ -551,6 +551,17 @@ headroom at least 0.392 V, settling after a supply ramp at most 292 ns and after
 reference at most 206 ns, kicks within 7.5 %. The frequency at code 100 fell to 2.288 GHz with
 ff transistors and high passives, as on the schematic.
 
+On the drawn core of commit 219725d, ``make crossings`` was run again with a sixth crossing, ff
+at 125 C and 1.98 V with high passives (see "Band top short at ff, 125 C with high passives").
+coverage_high holds there at 2.613 GHz. The two coverage_low misses stand at 2.346 GHz (ss,
+-40 C, low passives) and 2.302 GHz (ss, 125 C, low passives), and the start timer at ss, -40 C
+and 1.98 V with high passives still reads 999 ns. Both stay listed. Everything else held:
+band_overlap at least 16.7 MHz, kvco_max at most 147.7 MHz/V (ss, -40 C, low passives),
+oxide at most 1.930 V, tune_gates_settled at most 1.78 mV, amplitude 0.884 to 1.138 V, gm_rp
+2.67 to 4.29, tail headroom at least 0.391 V, settling after a supply ramp at most 294 ns and
+after a late reference at most 206 ns, kicks within 9.1 % (ff, -40 C, high passives). The
+frequency at code 100 fell to 2.276 GHz at the new crossing.
+
 Drawn core
 ----------
 
@@ -894,3 +905,39 @@ Datasheet mismatch rows empty
   corner.
 - Fix: the script splits at ``sample`` with a space or an underscore either side. From the CI
   run of commit 1031ec4 the rows show 1.021 to 1.067 V and 50.82 to 51.67 % at tt.
+
+Band top short at ff, 125 C with high passives
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen: at ff, 125 C, 1.98 V with high resistors and capacitors (iref 55 uA), a crossing that
+  no run had reached, the extracted VCO's highest frequency was 2.561 GHz (``tune``, code 000,
+  vtune = vdd), 39 MHz short of coverage_high. coverage_low (2.071 GHz) and the amplitude held.
+- Cause: ff's thinner oxide loads the varactor pair and the cross-coupled pairs, the high
+  capacitor corner loads every MIM of the tank (trim, bank, varactor coupling), and from -40 C to
+  125 C the top falls a further 59 MHz. The tank's least capacitance there was 1.931 pF. The
+  largest capacitance at the low capacitor corners could not fall, because coverage_low already
+  misses at ss, -40 C with low passives (2.347 GHz, listed), so the ratio of the two had to grow.
+- Fix: less fixed trim and a larger bank. The trim halves are 12.82 by 14.2 um (were 14.2 um
+  squares). The units are widened at their old heights to 24.33 by 22.5, 17.74 by 15.9 and
+  12.14 by 11.2 um (were squares of 22.5, 15.9 and 11.2 um), with their switches grown to 52, 27
+  and 13 fingers, so each unit keeps its Q. The step from code 011 to 100 had been 11 % (tt)
+  to 14 % (ss_hot) larger than the step from 000 to 001, and is now 5 and 7 % larger, which
+  keeps band_overlap without a larger varactor. The sizes
+  came from a linear fit of each unit's step and off capacitance to the tune runs at the five
+  corners and six crossings. The 4-unit's switch-node pull-downs are 2 um wide.
+- Attempts, ``tune`` on the extracted core. First, trim halves of 13.44 um and units about 6 %
+  larger as squares, with the sizes edited in the extracted netlist: the top reached 2.621 GHz,
+  but coverage_low at ss, -40 C with low passives rose to 2.360 GHz, past the listed 2.347, and
+  kvco_max there read 149.2 MHz/V. Second, the sizes above, drawn, with 1 um pull-downs: the top
+  reached 2.612 GHz, but 14 ns after the 4-unit turned on at ss_hot the varactor gates sat
+  2.27 mV off (tune_gates_settled, at most 2 mV; 1.51 mV before). The larger unit pulls the
+  tank's common mode for longer through the same pull-downs. Keeping its switch at 48 fingers
+  gave 2.31 mV. Third, 2 um pull-downs on the 4-unit: 1.11 mV there, kept.
+- A larger varactor, which band_overlap would have needed with the old uneven steps, was not
+  tried, because the top band's kvco_max grows with the cube of its frequency and already reads
+  147.7 MHz/V at ss, -40 C with low passives.
+- Result (``tune`` at the five corners and six crossings on the drawn core of commit 219725d,
+  before and after): 2.613 GHz at the new crossing. coverage_high at ss_hot rose from 2.613 to
+  2.667 GHz, coverage_low at ff_cold moved from 2.284 to 2.283 GHz, band_overlap fell from 16.0
+  to 14.3 MHz (ss_hot), kvco_max rose from 123.3 to 129.5 MHz/V (ff_cold), amplitude_low fell
+  from 0.848 to 0.838 V (ss_hot), and tune_gates_settled reads at most 1.52 mV (ss_cold).

@@ -210,8 +210,8 @@ a row says otherwise.
        ``signoff/pending`` (mim-double-count, 'tool:')
    * - The drawn wiring loads the tank and pulls the band down
      - high
-     - 114 fF of real wiring on the differential tank at tt, taken back by trim halves of 14.2 um
-       instead of 15.1 um
+     - 114 fF of real wiring on the differential tank at tt, taken back by narrower trim halves
+       (14.2 um instead of 15.1 um, and 12.82 um since the band top row below)
      - ``tune`` at every corner: coverage_high 2.613 GHz at ss_hot, band_overlap at least 16.0 MHz
        (ss_hot). Met
    * - The varactor wells are drawn with more resistance than the model held
@@ -231,6 +231,10 @@ a row says otherwise.
      - The band-bit swap moved to the VCO's wiring of the core. The core's layout fault (the
        tankn strap via of the varactor left out) is caught by LVS
      - Faults of ``signoff/vco.toml`` and ``signoff/core.toml``. Both caught
+   * - ff, 125 C, 1.98 V with high passives: the band top is 2.561 GHz
+     - low
+     - Narrower trim, bank units 9 % larger with more even steps, the 4-unit's pull-downs doubled
+     - ``make crossings``: 2.613 GHz there. Met
    * - The core is larger than the 0.03 to 0.045 mm2 that the plan expected
      - low
      - None yet. The tail's 480 fingers of 10 um by 2 um and their filter take 25,175 um2, the

@@ -154,9 +154,10 @@ extraction cannot carry (the MIM plate overlap and the varactor well resistance)
 that are still schematics or not yet drawn (bias, buffer and the whole IP, pith_tank) stand there
 too, with the configurations that will judge them. Outside the
 locked corners, `make crossings` on the extracted core found coverage_low missed with low
-passives (2.347 GHz at ss and -40 C) and the start timer releasing the filter bypass just after
+passives (2.346 GHz at ss and -40 C) and the start timer releasing the filter bypass just after
 the start-up bench's reading window opens at ss, -40 C and 1.98 V with high passives, which the
-bench reads as no start-up. Both are listed.
+bench reads as no start-up. Both are listed. coverage_high holds at all six crossings, the
+least being 2.613 GHz at ff, 125 C and 1.98 V with high passives.
 
 ## Layout
 
@@ -247,8 +248,8 @@ committed tuning, band, ISF, phase noise and start-up plots were made by
 `python3 doc/plots.py build/signoff/vco/spec` from the run folders of the CI run named above, so
 they are extracted figures, and the layout plot by `python3 doc/layout_plot.py` from the GDS
 that `make layout` built from the same layout scripts.
-`make crossings` runs the shortest benches and tune at corners beyond the locked ones (results
-in `doc/design_notes.rst`, about 12 minutes).
+`make crossings` runs the shortest benches and tune at six corners beyond the locked ones
+(results in `doc/design_notes.rst`, 9 min 16 s and 52 CPU minutes on eight cores, commit 219725d).
 `make records` fits the Verilog-A model at tt through the model bench and writes its two long
 records, the tuning curves of every code at vdd/64 steps and the settling of a code step, to
 `doc/records/` (about 3 minutes). The committed records were made that way from commit d89d20f.
