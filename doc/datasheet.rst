@@ -104,16 +104,29 @@ Enable and power-up
 
 With en low and the reference on, the tail current runs into a dummy, the buffers' footers are
 open and their first stages are held high, so outp and outn sit low. The VCO then draws about
-3.5 mA at tt. With en and iref both low it draws 3.7 uA at tt and 20 uA at ff_hot.
+3.5 mA at tt. Power-down is en and iref both low. No power-down current is given, because the
+startup bench's power-down case lets the reference return to its full value before its
+reading, so that reading is not the current with the reference off.
 
-When en rises, a start timer bypasses the tail gate filter and holds the varactor gates on
-their bias for 140 to 160 ns, so the tail current is on at once. The differential amplitude
-reaches 90 % of its final value within 8.4 ns at tt and 13.2 ns at ss_hot, and every figure
-below is read after 180 ns. The bias settles within 264 ns (tt) to 304 ns (ss_hot) of a 100 ns
-supply ramp with en tied high, and within 176 ns (tt) to 216 ns (ss_hot) when the reference
-starts after en. The band code and vtune may change at any time. A code step settles within one cycle in the model, and the
-transistor benches allow 14 ns for a one-bit step and 56 ns for a three-bit step before a
-reading.
+en must be raised once the supply and the reference have settled. When en rises, a start timer
+bypasses the tail gate filter and holds the varactor gates on their bias for 140 to 160 ns, so
+the tail current is on at once. The differential amplitude reaches 90 % of its final value
+within 8.4 ns at tt and 13.2 ns at ss_hot, and every figure below is read after 180 ns.
+
+The varactor gate level and the bank's off level follow vbank through their own 1 Mohm and
+5 pF filters, a time constant of 5 us. After the supply or the reference arrives they take tens
+of microseconds to settle, and the frequency moves until they have. The startup bench times
+the tail gate, the tail current and the amplitude alone in two cases: they settle within 264 ns
+(tt) to 304 ns (ss_hot) of a 100 ns supply ramp with en tied high, and within 176 ns (tt) to
+216 ns (ss_hot) when the reference starts after en. en tied high is a bench case, not a way to
+run the IP. With en tied high and a 2 us supply ramp, the start timer releases the filter
+bypass while the supply and the reference are still rising, and the amplitude stays below 90 %
+of its final value until the tail gate filter (4 Mohm and 10 pF) has settled.
+
+The band code and vtune may change at any time. The band code must be chosen again when the
+temperature has moved, because one code's range does not follow the band's drift over -40 to
+125 C. A code step settles within one cycle in the model, and the transistor
+benches allow 14 ns for a one-bit step and 56 ns for a three-bit step before a reading.
 
 Results
 -------

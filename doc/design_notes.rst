@@ -941,3 +941,25 @@ Band top short at ff, 125 C with high passives
   2.667 GHz, coverage_low at ff_cold moved from 2.284 to 2.283 GHz, band_overlap fell from 16.0
   to 14.3 MHz (ss_hot), kvco_max rose from 123.3 to 129.5 MHz/V (ff_cold), amplitude_low fell
   from 0.848 to 0.838 V (ss_hot), and tune_gates_settled reads at most 1.52 mV (ss_cold).
+
+Power-up, power-down and band code statements
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Seen, in runs of modified copies of the startup bench that the project does not keep: the
+  datasheet and the README stated four things that the circuit does not do. The settling times
+  after a supply ramp and after a late reference were given as the bias's, while the startup bench
+  watches only the tail gate, the tail current and the amplitude. The varactor gate level and the
+  bank's off level, behind 1 Mohm and 5 pF, settle over tens of microseconds, and the frequency
+  moves until they have. en tied high was offered as a way to run, but with a 2 us supply ramp the
+  start timer releases the filter bypass while the supply and the reference are still rising, and
+  the amplitude stays low until the tail gate filter settles. The power-down current (3.7 uA at
+  tt, 20 uA at ff_hot) came from the startup bench's power-down case, whose reference returns to
+  its full value before the reading, so it is not the current with the reference off (the off_ua
+  figure in "Buffers drawing current in power-down" was read the same way). And the band code was
+  said to change at any time, with nothing on temperature, while one code's range does not follow
+  the band's drift over -40 to 125 C.
+- Cause: each statement was written from what a bench printed, not from what the bench held.
+- Fix: documents only. The settling figures are named as the tail gate's and the amplitude's,
+  with the slower levels beside them. en is raised once the supply and the reference have
+  settled, and en tied high is named a bench case. The power-down figures are withdrawn until a
+  case holds the reference at 0 V. The band code is chosen again when the temperature has moved.

@@ -235,6 +235,11 @@ a row says otherwise.
      - low
      - Narrower trim, bank units 9 % larger with more even steps, the 4-unit's pull-downs doubled
      - ``make crossings``: 2.613 GHz there. Met
+   * - The datasheet misstates power-down current, bias settling, en tied high and band code
+     - low
+     - Power-down figures withdrawn, settling named as the tail gate's and amplitude's, en raised
+       after supply and reference, band code chosen again with temperature
+     - Documents only
    * - The core is larger than the 0.03 to 0.045 mm2 that the plan expected
      - low
      - None yet. The tail's 480 fingers of 10 um by 2 um and their filter take 25,175 um2, the

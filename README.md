@@ -78,10 +78,14 @@ review's cases:
 | tune_gates_settled | within 2 mV | 1.21 | 1.51 at ss_hot | 1.12, 1.55 at ss_hot | met |
 | tail_headroom, tail Vsd oscillating | at least 0.3 V | 0.609 | 0.390 at ss_cold | 0.610, 0.390 at ss_cold | met |
 | tail_filter_noise at 1 MHz | at most -10 dB | -12.0 | -11.0 at ff_cold | -12.0, -11.0 at ff_cold | met |
-| settle_after_ramp, en tied high | at most 400 ns | 264 | 304 at ss_hot | 256, 297 at ss_hot | met |
-| settle_after_reference, en high | at most 400 ns | 176 | 216 at ss_hot | 169, 209 at ss_hot | met |
+| settle_after_ramp, tail gate and amplitude, en tied high | at most 400 ns | 264 | 304 at ss_hot | 256, 297 at ss_hot | met |
+| settle_after_reference, tail gate and amplitude, en high | at most 400 ns | 176 | 216 at ss_hot | 169, 209 at ss_hot | met |
 | kick_agreement, two noise kicks | at most 10 % | 4.9 | 7.5 at ss_hot | 0.8, 10.5 at ss_cold | met |
 | band_order, code 100 above code 011 at vdd/2 | at least 30 MHz | 63.5 | tt only | not run | met |
+
+The two settle rows time the tail gate, the tail current and the amplitude. The varactor gate
+level and the bank's off level follow vbank through 1 Mohm, 5 pF filters and settle over tens
+of microseconds after the supply or the reference arrives, and the frequency moves until then.
 
 At tt the phase noise sum is -121.1 dBc/Hz of white device and coil noise weighted by the
 measured ISFs, -123.7 dBc/Hz from the noise of the varactor gates' bias and -131.4 dBc/Hz of
@@ -112,8 +116,8 @@ plan's 70 MHz/V, which was set for the body effect of an inversion-mode device t
 varactor does not have. The frequency moves 38.3 MHz per mA of tail current at tt (26.0 to 40.2
 over the corners). The tail runs at 3.13 mA with 0.61 V across it at tt and 2.78 mA with 0.39 V
 at ss_cold. With en low and the reference on, the tail runs into its dummy and the VCO draws
-3.5 mA at tt. With en and the reference both low it draws 3.7 uA at tt and 20 uA at ff_hot
-(startup).
+3.5 mA at tt. No power-down current (en and the reference both low) is given, because the
+startup bench's power-down case lets the reference return to its full value before its reading.
 
 Three planted faults were caught in the CI run. The band MSB and LSB swapped where the VCO wires
 its pins to the core fail band_order, a project row of the short order bench at tt: code 011
@@ -284,5 +288,7 @@ records, the tuning curves of every code at vdd/64 steps and the settling of a c
 
 The band bits and enable are 1.8 V pins. Code 000 is the least capacitance and the highest band.
 en low stops the oscillation and the buffers but keeps the bias and the tail current running, so
-that enable needs no settling of the tail gate. Power-down is en and iref low together.
+that enable needs no settling of the tail gate. en is raised once the supply and the reference
+have settled, and the band code is chosen again when the temperature has moved. Power-down is
+en and iref low together.
 The bench sinks the reference current (50 uA at tt, 45 uA at ss, 55 uA at ff) into `iref`.
