@@ -7,7 +7,7 @@ tank of a 2 nH differential coil, a 3-bit binary cap_mim_m3_1 bank and an AC-cou
 accumulation-mode varactor pair. A filtered pfet_01v8 tail sets the current from a reference of
 50 uA, and two self-biased inverters per side buffer the tank to rail-to-rail outputs. The band
 code and vtune together cover 2.3 to 2.6 GHz at every corner, and the phase noise at 1 MHz from
-2.45 GHz is estimated at -119 to -120 dBc/Hz from the measured impulse sensitivity function
+2.45 GHz is estimated at -118 to -120 dBc/Hz from the measured impulse sensitivity function
 (ISF).
 
 The core (pairs, tail, varactor pair, bank) is drawn and extracted. The bias mirror, the
@@ -111,14 +111,14 @@ reading, so that reading is not the current with the reference off.
 en must be raised once the supply and the reference have settled. When en rises, a start timer
 bypasses the tail gate filter and holds the varactor gates on their bias for 140 to 160 ns, so
 the tail current is on at once. The differential amplitude reaches 90 % of its final value
-within 8.4 ns at tt and 13.2 ns at ss_hot, and every figure below is read after 180 ns.
+within 8.8 ns at tt and 13.1 ns at ss_hot, and every figure below is read after 180 ns.
 
 The varactor gate level and the bank's off level follow vbank through their own 1 Mohm and
 5 pF filters, a time constant of 5 us. After the supply or the reference arrives they take tens
 of microseconds to settle, and the frequency moves until they have. The startup bench times
 the tail gate, the tail current and the amplitude alone in two cases: they settle within 264 ns
-(tt) to 304 ns (ss_hot) of a 100 ns supply ramp with en tied high, and within 176 ns (tt) to
-216 ns (ss_hot) when the reference starts after en. en tied high is a bench case, not a way to
+(tt) to 305 ns (ss_hot) of a 100 ns supply ramp with en tied high, and within 176 ns (tt) to
+217 ns (ss_hot) when the reference starts after en. en tied high is a bench case, not a way to
 run the IP. With en tied high and a 2 us supply ramp, the start timer releases the filter
 bypass while the supply and the reference are still rising, and the amplitude stays below 90 %
 of its final value until the tail gate filter (4 Mohm and 10 pF) has settled.
@@ -131,7 +131,7 @@ benches allow 14 ns for a one-bit step and 56 ns for a three-bit step before a r
 Results
 -------
 
-The figures below are from one ``.ci/run`` on a clean clone of commit 1031ec4 with an empty
+The figures below are from one ``.ci/run`` on a clean clone of commit 42ec245 with an empty
 HOME, which ended SIGNOFF PASS for ``signoff/core.toml`` and ``signoff/vco.toml``. They are
 extracted figures (the core extracted, the blocks beside it schematics), typed out of that run's
 ``values.csv`` by ``doc/results_table.py``. Where a bench reads a row several times at a corner
@@ -150,7 +150,7 @@ the worst is shown.
      - ff_hot
    * - function_tt
      - 2.3 to 2.6 GHz
-     - 2.402
+     - 2.42
      - 
      - 
      - 
@@ -159,121 +159,121 @@ the worst is shown.
      - at least 90 % of vdd
      - 105.6
      - 108.1
-     - 105.3
+     - 105.2
      - 103.9
      - 101.5
    * - coverage_low
      - at most 2.3 GHz
      - 2.198
-     - 2.148
+     - 2.147
      - 2.111
-     - 2.284
-     - 2.249
+     - 2.283
+     - 2.248
    * - coverage_high
      - at least 2.6 GHz
-     - 2.709
-     - 2.686
-     - 2.613
-     - 2.793
-     - 2.721
+     - 2.761
+     - 2.743
+     - 2.667
+     - 2.844
+     - 2.768
    * - band_overlap
      - at least 10 MHz
-     - 27.03
-     - 17.39
-     - 16
-     - 37.53
-     - 33.28
+     - 23.65
+     - 15.35
+     - 14.33
+     - 33.34
+     - 30.22
    * - amplitude_low
      - at least 0.6 V peak, differential
-     - 1.026
-     - 1.025
-     - 0.8477
-     - 1.121
-     - 0.9268
+     - 1.021
+     - 1.019
+     - 0.8384
+     - 1.118
+     - 0.9217
    * - amplitude_high
      - at most 1.4 V peak, differential
-     - 1.067
-     - 1.089
-     - 0.9575
-     - 1.13
-     - 0.9691
+     - 1.066
+     - 1.088
+     - 0.9569
+     - 1.128
+     - 0.9688
    * - gm_rp
      - at least 1.8
-     - 3.451
-     - 3.621
-     - 2.634
-     - 4.313
-     - 2.867
+     - 3.446
+     - 3.615
+     - 2.624
+     - 4.31
+     - 2.862
    * - startup_time
      - at most 200 ns
-     - 8.435
-     - 9.18
-     - 13.22
-     - 5.917
-     - 9.985
+     - 8.814
+     - 9.125
+     - 13.13
+     - 6.21
+     - 9.83
    * - phase_noise
      - at most -108 dBc/Hz
-     - -119
-     - -120.2
+     - -119.2
      - -119.8
+     - -118
      - -119.5
-     - -119.8
+     - -118.5
    * - phase_noise_stretch (stretch)
      - at most -115 dBc/Hz
-     - -119
+     - -119.2
      - 
      - 
      - 
      - 
    * - flicker_corner_stretch (stretch)
      - at most 300 kHz
-     - 95
+     - 87.4
      - 
      - 
      - 
      - 
    * - pushing
      - at most 30 MHz/V
-     - 16.13
-     - 18.49
-     - 15.32
-     - 12.78
-     - 8.796
+     - 15.65
+     - 21.95
+     - 22.81
+     - 13.12
+     - 12.15
    * - supply_current
      - at most 6 mA
-     - 4.175
+     - 4.179
      - 
      - 
      - 
      - 
    * - amplitude_mismatch
      - 0.6 to 1.4 V peak, differential
-     - 1.021 to 1.067
+     - 1.018 to 1.063
      - 
      - 
      - 
      - 
    * - asymmetry
      - 45 to 55 %
+     - 51.25
+     - 51.52
+     - 50.83
      - 51.27
-     - 51.53
-     - 50.88
-     - 51.27
-     - 51.3
+     - 51.25
    * - asymmetry_mismatch
      - 45 to 55 %
-     - 50.82 to 51.67
+     - 50.79 to 51.67
      - 
      - 
      - 
      - 
    * - model_agreement
      - at most 1 %
-     - 0.0853
-     - 0.0861
-     - 0.096
-     - 0.0952
-     - 0.1358
+     - 0.1223
+     - 0.2388
+     - 0.1409
+     - 0.1096
+     - 0.1287
    * - varactor_monotonic
      - at most 1 MHz
      - 0
@@ -283,46 +283,46 @@ the worst is shown.
      - 0
    * - kvco_max
      - at most 150 MHz/V
-     - 117
-     - 120.4
-     - 112.1
-     - 123.3
-     - 120.5
+     - 122.9
+     - 127.6
+     - 119
+     - 129.5
+     - 125.9
    * - oxide
      - at most 1.98 V
-     - 1.754
-     - 1.575
+     - 1.753
+     - 1.574
      - 1.562
-     - 1.939
-     - 1.932
+     - 1.938
+     - 1.931
    * - tail_gate_settled
      - -1 to 1 mV
      - -0.2362
-     - -0.2168
-     - -0.2564
-     - -0.2402
-     - -0.2464
+     - -0.2169
+     - -0.2565
+     - -0.2401
+     - -0.2469
    * - varactor_gates_settled
      - -2 to 2 mV
-     - 0.0202
-     - 0.0558
-     - 0.0394
-     - 0.0033
-     - -0.0136
+     - 0.0199
+     - 0.0572
+     - 0.0397
+     - 0.0034
+     - -0.0151
    * - tune_gates_settled
      - -2 to 2 mV
-     - 1.213
-     - 1.386
-     - 1.512
-     - 0.8023
-     - 0.7905
+     - 1.304
+     - 1.518
+     - 1.111
+     - 0.9021
+     - 0.9051
    * - tail_headroom
      - at least 0.3 V
-     - 0.6091
-     - 0.3902
-     - 0.4488
-     - 0.7868
-     - 0.8531
+     - 0.6101
+     - 0.3912
+     - 0.4499
+     - 0.7876
+     - 0.8541
    * - tail_filter_noise
      - at most -10 dB
      - -11.98
@@ -333,45 +333,45 @@ the worst is shown.
    * - settle_after_ramp
      - at most 400 ns
      - 263.5
-     - 297.4
-     - 304.2
-     - 238.5
-     - 249.6
+     - 297.5
+     - 304.5
+     - 238.6
+     - 249.4
    * - settle_after_reference
      - at most 400 ns
      - 176.4
      - 179
-     - 216.5
-     - 141
-     - 176.6
+     - 216.8
+     - 140.7
+     - 177
    * - kick_agreement
      - at most 10 %
-     - 4.883
-     - 5.005
-     - 7.465
-     - 0.171
-     - 4.367
+     - 4.744
+     - 0.3695
+     - 7.515
+     - 0.2402
+     - 3.9
    * - band_order
      - at least 30 MHz
-     - 63.45
+     - 65.77
      - 
      - 
      - 
      - 
    * - order_tail_gate_settled
      - -1 to 1 mV
-     - -0.2532
+     - -0.2517
      - 
      - 
      - 
      - 
    * - order_varactor_gates_settled
      - -2 to 2 mV
-     - 0.499
+     - 0.5043
      - 
      - 
      - 
-     - 
+     -
 
 The rows are the specification's and the project's own. function_tt, supply_current and the
 phase noise stretch rows are judged at tt only. amplitude_mismatch and asymmetry_mismatch are
@@ -385,7 +385,7 @@ Typical curves
 .. figure:: tuning.png
 
    Frequency against vtune of every band code at tt, at ss_hot (the highest code lowest) and at
-   ff_cold (the lowest code highest). Extracted, tune bench of the CI run of 1031ec4. The grey
+   ff_cold (the lowest code highest). Extracted, tune bench of the CI run of 42ec245. The grey
    band is 2.3 to 2.6 GHz.
 
 .. figure:: bands.png
@@ -397,17 +397,17 @@ Typical curves
    Phase noise against offset at 2.45 GHz, ISF estimate. The isf bench gives each term at
    1 MHz; the white and varactor gate terms are drawn with a 1/f^2 slope and the slow term
    with 1/f^3, so away from 1 MHz the curves are an extrapolation. Extracted, isf bench of the
-   CI run of 1031ec4.
+   CI run of 42ec245.
 
 .. figure:: isf.png
 
    ISF of tankp and of the tail node ntail at tt, from charge packets at 32 phases. Extracted,
-   isf bench of the CI run of 1031ec4.
+   isf bench of the CI run of 42ec245.
 
 .. figure:: startup.png
 
    Differential tank voltage after en rises at 1 ns, at tt, code 000 and vtune 0 (model bench's
-   transistor run, extracted, CI run of 1031ec4). The bench's current kick at 5 ns starts the
+   transistor run, extracted, CI run of 42ec245). The bench's current kick at 5 ns starts the
    oscillation. The dashed line is the model's envelope with the time constant fitted in the
    same run.
 
@@ -450,41 +450,41 @@ Fitted figures of the same CI run, from the model bench's log at each corner (al
      - ff_cold
      - ff_hot
    * - largest frequency error, held-out settings (%)
-     - 0.0853
-     - 0.0861
-     - 0.096
-     - 0.0952
-     - 0.1358
+     - 0.1223
+     - 0.2388
+     - 0.1409
+     - 0.1096
+     - 0.1287
    * - largest frequency error, fitted settings (%)
-     - 0.0588
-     - 0.0368
-     - 0.0606
-     - 0.0718
-     - 0.0731
+     - 0.0619
+     - 0.0449
+     - 0.0641
+     - 0.0747
+     - 0.076
    * - Kvco at code 100, vdd/2 (MHz/V)
-     - 74.4
-     - 86.25
-     - 69
-     - 74.23
-     - 53.03
+     - 75.72
+     - 88.13
+     - 70.28
+     - 75.4
+     - 53.89
    * - band step from 011 to 100 at vdd/2 (MHz)
-     - 59.47
-     - 63.29
-     - 59.65
-     - 58.29
-     - 54.67
+     - 66.36
+     - 70.73
+     - 66.63
+     - 64.97
+     - 60.91
    * - differential amplitude at code 100, vdd/2 (V)
-     - 1.045
-     - 1.053
-     - 0.8996
-     - 1.126
-     - 0.946
+     - 1.042
+     - 1.049
+     - 0.894
+     - 1.124
+     - 0.9429
    * - start-up time constant (ns)
-     - 2.542
-     - 2.468
-     - 2.915
-     - 2.131
-     - 2.865
+     - 2.529
+     - 2.453
+     - 2.893
+     - 2.181
+     - 2.846
 
 The model leaves out phase noise and jitter, supply pushing and the tail current's effect on
 frequency, the start timer and the bias settling after en, the harmonics and edges of the

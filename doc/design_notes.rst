@@ -941,6 +941,13 @@ Band top short at ff, 125 C with high passives
   2.667 GHz, coverage_low at ff_cold moved from 2.284 to 2.283 GHz, band_overlap fell from 16.0
   to 14.3 MHz (ss_hot), kvco_max rose from 123.3 to 129.5 MHz/V (ff_cold), amplitude_low fell
   from 0.848 to 0.838 V (ss_hot), and tune_gates_settled reads at most 1.52 mV (ss_cold).
+- Also moved (CI run of commit 42ec245 against that of commit 1031ec4): with the band higher,
+  the 2.45 GHz point that isf and push find at ss_hot lies on a steeper part of code 010's
+  tuning curve (Kvco 99 MHz/V, 41 before). The varactor gates' bias now holds 34.8 % of the
+  phase noise there instead of 9.4 %, and the phase noise reads -118.0 dBc/Hz (-119.8 before).
+  Pushing reads 22.0 MHz/V at ss_cold, 22.8 at ss_hot and 12.2 at ff_hot (18.5, 15.3 and 8.8
+  before), within the specification's 30 MHz/V and above the plan's 20. Which source of supply
+  sensitivity grew with the slope was not traced.
 
 Power-up, power-down and band code statements
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

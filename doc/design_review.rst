@@ -212,7 +212,7 @@ a row says otherwise.
      - high
      - 114 fF of real wiring on the differential tank at tt, taken back by narrower trim halves
        (14.2 um instead of 15.1 um, and 12.82 um since the band top row below)
-     - ``tune`` at every corner: coverage_high 2.613 GHz at ss_hot, band_overlap at least 16.0 MHz
+     - ``tune`` at every corner: coverage_high 2.667 GHz at ss_hot, band_overlap at least 14.3 MHz
        (ss_hot). Met
    * - The varactor wells are drawn with more resistance than the model held
      - medium
@@ -224,7 +224,7 @@ a row says otherwise.
      - high
      - Parallel fingers of one size on the same nets merged into one instance with m and mult,
        junction areas kept
-     - ``tests/test_netlist.py``. ``vco`` takes 68 s at tt in the CI run instead of more than 10 minutes.
+     - ``tests/test_netlist.py``. ``vco`` takes 37 s at tt in the CI run instead of more than 10 minutes.
        signoff matches the merged netlist with the schematic before each bench
    * - A circuit fault inside the core can no longer be simulated
      - medium
@@ -234,7 +234,7 @@ a row says otherwise.
    * - ff, 125 C, 1.98 V with high passives: the band top is 2.561 GHz
      - low
      - Narrower trim, bank units 9 % larger with more even steps, the 4-unit's pull-downs doubled
-     - ``make crossings``: 2.613 GHz there. Met
+     - ``make crossings`` on commit 219725d: 2.613 GHz there. Met
    * - The datasheet misstates power-down current, bias settling, en tied high and band code
      - low
      - Power-down figures withdrawn, settling named as the tail gate's and amplitude's, en raised

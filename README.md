@@ -30,13 +30,20 @@ sees it.
 The core is drawn and extracted, and every VCO bench simulates the extracted core with the bias,
 buffers, coil and varwell as schematics. The extracted figures below come from one `.ci/run`
 (pytest, `make mimcheck`, and `signoff run` on `signoff/core.toml` and `signoff/vco.toml`) on a
-clean clone of commit 1031ec4 with an empty HOME, pinned to two cores, which ended SIGNOFF PASS
+clean clone of commit 42ec245 with an empty HOME, pinned to six cores, which ended SIGNOFF PASS
 for both configurations. Every row is met at every corner, and both circuit faults and the
-layout fault were caught. Against the run of commit e07dd78 (the datasheet's tables of both
-runs compared), the tune, model and core figures are the same. The vco bench's figures moved by
-up to 0.2 % with its pulse kick, and startup's t90 by up to 0.5 ns and its settling times by
-up to 1.6 ns with its kicks stopped once the tank has grown, and isf and push read the same figures in fewer runs (design notes, noise kicks
-as breakpoints, band search of two minutes a corner and ISF packet runs paired).
+layout fault were caught. Against the run of commit 1031ec4, the bank's wider span (design
+notes, band top short at ff, 125 C with high passives) raised coverage_high by 47 to 57 MHz,
+narrowed band_overlap by 1.7 to 4.2 MHz and raised kvco_max by 5 to 7 MHz/V. It also moved the
+2.45 GHz point that isf and push find. At ss_hot it now lies on a steeper part of code 010's
+tuning curve (Kvco 99 MHz/V there, 41 before), the varactor gates' bias holds 34.8 % of the
+phase noise instead of 9.4 %, and the phase noise reads -118.0 dBc/Hz (-119.8 before). Pushing
+reads 22.0 MHz/V at ss_cold and 22.8 at ss_hot (18.5 and 15.3 before), within the
+specification's 30 and above the plan's 20 MHz/V, and at ff_hot 12.2 (8.8 before). Of the other
+rows, function_tt reads 2.420 GHz (2.402 before), band_order 65.8 MHz (63.5), startup_time up
+to 0.4 ns more, model_agreement at most 0.239 % (0.136), tune_gates_settled at most 1.52 mV
+(1.51), the flicker corner 87 kHz (95) and kick_agreement 0.24 to 7.5 % (0.17 to 7.5). The rest
+moved by less than 2 %, the varactor gates' settling by less than 2 uV.
 signoff's own table labels these rows "met on the schematic", because the blocks beside the core
 are not drawn. The schematic figures beside them are from the last run before the core was drawn
 (`.ci/run` on commit 05770a5), whose circuit had trim halves of 15.1 um and a varactor well of
@@ -44,62 +51,62 @@ are not drawn. The schematic figures beside them are from the last run before th
 
 | Row | Limit | tt, extracted | Worst corner, extracted | Schematic, tt and worst | Status |
 |---|---|---|---|---|---|
-| function_tt, frequency at code 100, vtune = vdd/2 | 2.3 to 2.6 GHz | 2.402 | tt only | 2.409 | met |
+| function_tt, frequency at code 100, vtune = vdd/2 | 2.3 to 2.6 GHz | 2.420 | tt only | 2.409 | met |
 | function, buffered swing | at least 90 % of vdd | 105.6 | 101.5 at ff_hot | 105.6, 101.5 at ff_hot | met |
-| coverage_low | at most 2.3 GHz | 2.198 | 2.284 at ff_cold | 2.191, 2.282 at ff_cold | met |
-| coverage_high | at least 2.6 GHz | 2.709 | 2.613 at ss_hot | 2.732, 2.620 at ss_hot | met |
-| band_overlap | at least 10 MHz | 27.0 | 16.0 at ss_hot | 31.5, 20.7 at ss_hot | met |
-| amplitude_low | at least 0.6 V | 1.026 | 0.848 at ss_hot | 1.031, 0.860 at ss_hot | met |
-| amplitude_high | at most 1.4 V | 1.067 | 1.130 at ff_cold | 1.064, 1.131 at ff_cold | met |
-| gm_rp | at least 1.8 | 3.45 | 2.63 at ss_hot | 3.45, 2.64 at ss_hot | met |
-| startup_time | at most 200 ns | 8.4 | 13.2 at ss_hot | 8.3, 13.0 at ss_hot | met |
-| phase_noise at 1 MHz, 2.45 GHz | at most -108 dBc/Hz | -118.95 | -118.95 at tt | -118.6, -118.3 at ff_hot | met |
-| phase_noise_stretch | at most -115 dBc/Hz at tt | -118.95 | tt only | -118.6 | met (stretch) |
-| flicker_corner_stretch | at most 300 kHz at tt | 95 | tt only | 126 | met (stretch) |
-| pushing at 2.45 GHz | at most 30 MHz/V | 16.1 | 18.5 at ss_cold | 16.8, 19.3 at ss_cold | met |
+| coverage_low | at most 2.3 GHz | 2.198 | 2.283 at ff_cold | 2.191, 2.282 at ff_cold | met |
+| coverage_high | at least 2.6 GHz | 2.761 | 2.667 at ss_hot | 2.732, 2.620 at ss_hot | met |
+| band_overlap | at least 10 MHz | 23.7 | 14.3 at ss_hot | 31.5, 20.7 at ss_hot | met |
+| amplitude_low | at least 0.6 V | 1.021 | 0.838 at ss_hot | 1.031, 0.860 at ss_hot | met |
+| amplitude_high | at most 1.4 V | 1.066 | 1.128 at ff_cold | 1.064, 1.131 at ff_cold | met |
+| gm_rp | at least 1.8 | 3.45 | 2.62 at ss_hot | 3.45, 2.64 at ss_hot | met |
+| startup_time | at most 200 ns | 8.8 | 13.1 at ss_hot | 8.3, 13.0 at ss_hot | met |
+| phase_noise at 1 MHz, 2.45 GHz | at most -108 dBc/Hz | -119.24 | -118.00 at ss_hot | -118.6, -118.3 at ff_hot | met |
+| phase_noise_stretch | at most -115 dBc/Hz at tt | -119.24 | tt only | -118.6 | met (stretch) |
+| flicker_corner_stretch | at most 300 kHz at tt | 87 | tt only | 126 | met (stretch) |
+| pushing at 2.45 GHz | at most 30 MHz/V | 15.7 | 22.8 at ss_hot | 16.8, 19.3 at ss_cold | met |
 | supply_current | at most 6 mA at tt | 4.18 | tt only | 4.18 | met |
-| amplitude_mismatch, 20 samples | 0.6 to 1.4 V | 1.021 to 1.067 | tt only | 1.007 to 1.069 | met |
-| asymmetry, duty cycle | 45 to 55 % | 51.3 | 51.5 at ss_cold | 51.3, 51.5 at ss_cold | met |
+| amplitude_mismatch, 20 samples | 0.6 to 1.4 V | 1.018 to 1.063 | tt only | 1.007 to 1.069 | met |
+| asymmetry, duty cycle | 45 to 55 % | 51.2 | 51.5 at ss_cold | 51.3, 51.5 at ss_cold | met |
 | asymmetry_mismatch, 20 samples | 45 to 55 % | 50.8 to 51.7 | tt only | 50.9 to 51.7 | met |
-| model_agreement, held-out settings | at most 1 % | 0.085 | 0.136 at ff_hot | not run | met |
-| core_gm_rp (`signoff/core.toml`, core alone) | at least 1.8 | 3.46 | 2.63 at ss_hot | 3.46, 2.64 at ss_hot | met |
+| model_agreement, held-out settings | at most 1 % | 0.122 | 0.239 at ss_cold | not run | met |
+| core_gm_rp (`signoff/core.toml`, core alone) | at least 1.8 | 3.45 | 2.62 at ss_hot | 3.46, 2.63 at ss_hot | met |
 
 The core_gm_rp schematic figures are from `signoff sim signoff/core.toml core --schematic` at
-each corner on the current circuit. The project's own rows hold the plan's budgets and the
+each corner on the circuit of commit 42ec245. The project's own rows hold the plan's budgets and the
 review's cases:
 
 | Row | Limit | tt, extracted | Worst corner, extracted | Schematic, tt and worst | Status |
 |---|---|---|---|---|---|
 | varactor_monotonic, reversal of f(vtune) | at most 1 MHz | 0 | 0 everywhere | 0 everywhere | met |
-| kvco_max, over 0.2 V to vdd - 0.2 V | at most 150 MHz/V | 117.0 | 123.3 at ff_cold | 128.4, 137.1 at ff_cold | met |
-| oxide, varactors and bank switches | at most 1.98 V | 1.754 | 1.939 at ff_cold | 1.754, 1.938 at ff_cold | met |
+| kvco_max, over 0.2 V to vdd - 0.2 V | at most 150 MHz/V | 122.9 | 129.5 at ff_cold | 128.4, 137.1 at ff_cold | met |
+| oxide, varactors and bank switches | at most 1.98 V | 1.753 | 1.938 at ff_cold | 1.754, 1.938 at ff_cold | met |
 | tail_gate_settled (vco) | within 1 mV | -0.24 | -0.26 at ss_hot | -0.23, -0.25 at ss_hot | met |
 | varactor_gates_settled (vco) | within 2 mV | 0.02 | 0.06 at ss_cold | 0.11, 0.29 at ss_hot | met |
-| tune_gates_settled | within 2 mV | 1.21 | 1.51 at ss_hot | 1.12, 1.55 at ss_hot | met |
-| tail_headroom, tail Vsd oscillating | at least 0.3 V | 0.609 | 0.390 at ss_cold | 0.610, 0.390 at ss_cold | met |
+| tune_gates_settled | within 2 mV | 1.30 | 1.52 at ss_cold | 1.12, 1.55 at ss_hot | met |
+| tail_headroom, tail Vsd oscillating | at least 0.3 V | 0.610 | 0.391 at ss_cold | 0.610, 0.390 at ss_cold | met |
 | tail_filter_noise at 1 MHz | at most -10 dB | -12.0 | -11.0 at ff_cold | -12.0, -11.0 at ff_cold | met |
-| settle_after_ramp, tail gate and amplitude, en tied high | at most 400 ns | 264 | 304 at ss_hot | 256, 297 at ss_hot | met |
-| settle_after_reference, tail gate and amplitude, en high | at most 400 ns | 176 | 216 at ss_hot | 169, 209 at ss_hot | met |
-| kick_agreement, two noise kicks | at most 10 % | 4.9 | 7.5 at ss_hot | 0.8, 10.5 at ss_cold | met |
-| band_order, code 100 above code 011 at vdd/2 | at least 30 MHz | 63.5 | tt only | not run | met |
+| settle_after_ramp, tail gate and amplitude, en tied high | at most 400 ns | 264 | 305 at ss_hot | 256, 297 at ss_hot | met |
+| settle_after_reference, tail gate and amplitude, en high | at most 400 ns | 176 | 217 at ss_hot | 169, 209 at ss_hot | met |
+| kick_agreement, two noise kicks | at most 10 % | 4.7 | 7.5 at ss_hot | 0.8, 10.5 at ss_cold | met |
+| band_order, code 100 above code 011 at vdd/2 | at least 30 MHz | 65.8 | tt only | not run | met |
 
 The two settle rows time the tail gate, the tail current and the amplitude. The varactor gate
 level and the bank's off level follow vbank through 1 Mohm, 5 pF filters and settle over tens
 of microseconds after the supply or the reference arrives, and the frequency moves until then.
 
-At tt the phase noise sum is -121.1 dBc/Hz of white device and coil noise weighted by the
-measured ISFs, -123.7 dBc/Hz from the noise of the varactor gates' bias and -131.4 dBc/Hz of
-slow noise through the dc terms of the tank and ntail ISFs, in all -118.95 dBc/Hz. The isf
+At tt the phase noise sum is -121.5 dBc/Hz of white device and coil noise weighted by the
+measured ISFs, -123.8 dBc/Hz from the noise of the varactor gates' bias and -132.1 dBc/Hz of
+slow noise through the dc terms of the tank and ntail ISFs, in all -119.24 dBc/Hz. The isf
 bench also sorts every noise source into a group and prints each group's share of that total,
-and the shares add up to it. At tt the varactor gate bias holds 27.6 %, the tail 25.3 %, the
-nfet pair 20.5 %, the pfet pair 10.1 %, the coil 8.0 %, the bias 6.3 %, the tail gate filter
-1.5 % and the bank switches 0.5 %. The coil alone would give about -130 dBc/Hz, so the pairs,
+and the shares add up to it. At tt the varactor gate bias holds 28.5 %, the tail 23.5 %, the
+nfet pair 20.7 %, the pfet pair 10.4 %, the coil 8.2 %, the bias 6.5 %, the tail gate filter
+1.4 % and the bank switches 0.5 %. The coil alone would give about -130 dBc/Hz, so the pairs,
 the tail and the varactor gates' bias resistors are where the phase noise can be bought back.
-At ss_hot the tail holds 37.6 % and the coil 15.3 %. The tank ISF has a Gamma_rms of 0.49 and a
-c0 of -0.47 at tankp, the ntail ISF 0.51 and -1.01. Over the corners the total is -118.95 to
--120.25 dBc/Hz and the 1/f^3 corner up to 236 kHz (ff_cold). At ss_hot the node currents hold
-no more at 1 MHz than at the carrier, so the isf bench finds no slow term there and prints a
-corner of 0.
+At ss_hot the varactor gate bias holds 34.8 %, the tail 25.9 % and the coil 10.3 %. The tank
+ISF has a Gamma_rms of 0.47 and a c0 of -0.44 at tankp, the ntail ISF 0.47 and -0.94. Over the
+corners the total is -118.00 to -119.81 dBc/Hz and the 1/f^3 corner up to 246 kHz (ff_cold).
+At ss_hot the node currents hold no more at 1 MHz than at the carrier, so the isf bench finds
+no slow term there and prints a corner of 0.
 
 ![Tuning curves at tt, ss_hot and ff_cold](doc/tuning.png)
 
@@ -111,9 +118,9 @@ corner of 0.
 
 ![Start-up after en at tt](doc/startup.png)
 
-Kvco at the 2.45 GHz point is 96 MHz/V at tt and 41 to 87 MHz/V elsewhere (push), above the
+Kvco at the 2.45 GHz point is 94 MHz/V at tt and 75 to 99 MHz/V elsewhere (push), above the
 plan's 70 MHz/V, which was set for the body effect of an inversion-mode device that this
-varactor does not have. The frequency moves 38.3 MHz per mA of tail current at tt (26.0 to 40.2
+varactor does not have. The frequency moves 35.6 MHz per mA of tail current at tt (26.8 to 45.9
 over the corners). The tail runs at 3.13 mA with 0.61 V across it at tt and 2.78 mA with 0.39 V
 at ss_cold. With en low and the reference on, the tail runs into its dummy and the VCO draws
 3.5 mA at tt. No power-down current (en and the reference both low) is given, because the
@@ -121,12 +128,12 @@ startup bench's power-down case lets the reference return to its full value befo
 
 Three planted faults were caught in the CI run. The band MSB and LSB swapped where the VCO wires
 its pins to the core fail band_order, a project row of the short order bench at tt: code 011
-reads 298.3 MHz below code 100 instead of 63.5 MHz above it, with the gates settled in both
-readings. The bias mirror's output
-leg drawn with 30 fingers instead of 15 fails supply_current, 7.05 mA at tt. It also moves the
-model: the model bench at tt on a patched copy (outside CI) fitted an amplitude of 1.518 V
-instead of 1.045 V, a Kvco of 61.9 instead of 74.4 MHz/V and a band step of 53.4 instead of
-59.5 MHz, and still agreed with the transistors within 0.07 %. The layout fault, a missing via
+reads 333.8 MHz below code 100 instead of 65.8 MHz above it, with the gates settled in both
+readings. The bias mirror's output leg drawn
+with 30 fingers instead of 15 fails supply_current, 7.06 mA at tt. It also moves the
+model: the model bench at tt on a patched copy of commit 42ec245 (outside CI) fitted an
+amplitude of 1.516 V instead of 1.042 V, a Kvco of 63.0 instead of 75.7 MHz/V and a band step of
+59.5 instead of 66.4 MHz, and still agreed with the transistors within 0.10 %. The layout fault, a missing via
 on the varactor's tankn strap, is caught by LVS in `signoff/core.toml`.
 
 ## Model
@@ -142,11 +149,11 @@ in ngspice at the held-out settings and prints the largest frequency error as mo
 
 | Fitted figure (CI run above) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| frequency error, held-out settings (%) | 0.085 | 0.086 | 0.096 | 0.095 | 0.136 |
-| frequency error, fitted settings (%) | 0.059 | 0.037 | 0.061 | 0.072 | 0.073 |
-| Kvco at code 100, vdd/2 (MHz/V) | 74.4 | 86.3 | 69.0 | 74.2 | 53.0 |
-| band step from 011 to 100 (MHz) | 59.5 | 63.3 | 59.7 | 58.3 | 54.7 |
-| amplitude at code 100, vdd/2 (V) | 1.045 | 1.053 | 0.900 | 1.126 | 0.946 |
+| frequency error, held-out settings (%) | 0.122 | 0.239 | 0.141 | 0.110 | 0.129 |
+| frequency error, fitted settings (%) | 0.062 | 0.045 | 0.064 | 0.075 | 0.076 |
+| Kvco at code 100, vdd/2 (MHz/V) | 75.7 | 88.1 | 70.3 | 75.4 | 53.9 |
+| band step from 011 to 100 (MHz) | 66.4 | 70.7 | 66.6 | 65.0 | 60.9 |
+| amplitude at code 100, vdd/2 (V) | 1.042 | 1.049 | 0.894 | 1.124 | 0.943 |
 
 The model leaves out phase noise, pushing, the start timer, the outputs' harmonics and any
 change of vdd, temperature or iref within a corner. `tests/test_model.py` checks the compiled
@@ -191,45 +198,54 @@ trim capacitor takes back.
 ## Bench CPU time
 
 One run of each bench at one corner on the extracted core, read from the run folders of the CI
-run named above (first file to last file of each run). signoff ran two benches at a time on the
-two cores, and isf runs two ngspice runs at once for its packets and gate sensitivity, so the
-isf times hold a share of the other bench and the others are close to their CPU time.
+run named above (first file to last file of each run). signoff ran up to six benches at a time
+on the six cores, and isf runs two ngspice runs at once for its packets and gate sensitivity, so
+the isf times hold a share of another bench and the others are close to their CPU time. The
+machine ran slower on the day of that run than on the day of the earlier CI runs (CI time
+below), and the times are about 1.4 to 1.6 times those of the two-core run of commit 1031ec4.
 
 | Bench | Prints | Time per corner |
 |---|---|---|
-| vco | freq_ghz, swing_pct, idd_ma, amp_v, duty_pct, the gates' settling errors | 24 to 28 s (22 to 28 s for each of the 20 mismatch samples) |
-| tune | fmin_ghz, fmax_ghz, overlap_mhz, amp_min_v, amp_max_v, Kvco, reversal, oxide | 2 min 47 s to 3 min 5 s |
-| startup | gm_rp, t90_ns after enable, after an en pulse and from a second kick, headroom, currents, filter noise | 2 min 57 s to 3 min 4 s |
+| vco | freq_ghz, swing_pct, idd_ma, amp_v, duty_pct, the gates' settling errors | 36 to 39 s (33 to 41 s for each of the 20 mismatch samples) |
+| tune | fmin_ghz, fmax_ghz, overlap_mhz, amp_min_v, amp_max_v, Kvco, reversal, oxide | 4 min 0 s to 4 min 7 s |
+| startup | gm_rp, t90_ns after enable, after an en pulse and from a second kick, headroom, currents, filter noise | 4 min 29 s to 5 min 27 s |
 | cv | cv_mid_v, cv_span_ff, cv_reversal_ff, cv_q_mid (no row, not run by signoff) | 1 s |
-| push | pushing_mhz_per_v, kvco_mhz_per_v, dfdi_mhz_per_ma, gate_error_mv | 2 min 40 s to 4 min 13 s |
-| isf | pn_1mhz_dbc, corner_khz, gamma_rms and c0 per node, each source group's density and share, the parts of the sum | 5 min 29 s to 7 min 34 s |
-| model | freq_error_pct, fit_error_pct, kvco_mhz_per_v, band_step_mhz, amplitude_v, tau_start_ns | 1 min 53 s to 2 min 0 s |
-| order | band_order_mhz and the gates' settling errors, at tt only | 21 s |
-| core (`signoff/core.toml`) | tail_ma, tank_pf, gm_rp | 3 to 12 s |
+| push | pushing_mhz_per_v, kvco_mhz_per_v, dfdi_mhz_per_ma, gate_error_mv | 4 min 11 s to 6 min 18 s |
+| isf | pn_1mhz_dbc, corner_khz, gamma_rms and c0 per node, each source group's density and share, the parts of the sum | 8 min 59 s to 10 min 37 s |
+| model | freq_error_pct, fit_error_pct, kvco_mhz_per_v, band_step_mhz, amplitude_v, tau_start_ns | 2 min 47 s to 2 min 53 s |
+| order | band_order_mhz and the gates' settling errors, at tt only | 32 s |
+| core (`signoff/core.toml`) | tail_ma, tank_pf, gm_rp | 7 to 10 s |
 
-The isf bench alone at tt took 495 CPU s (`/usr/bin/time`, on this machine), against 1,225 s
-for the bench of commit 96e58d2 (design notes, ISF packet runs paired).
+On the day of the earlier runs the isf bench alone at tt took 495 CPU s (`/usr/bin/time`),
+against 1,225 s for the bench of commit 96e58d2 (design notes, ISF packet runs paired).
 
 ## CI time
 
 CI is held to a share of the CPU time of commit 96e58d2's CI on the same machine, user plus
 system time from GNU time (`/usr/bin/time -v`), so that it also lands on a machine of two
-cores. The runs below were on clean clones with an empty HOME, on one eight-core machine on the same
-day.
+cores. The runs below were on clean clones with an empty HOME, on one eight-core machine. The
+first four ran on one day and the last two on a later day, when the same work took more CPU
+time, so each share is taken against the reference run of its own day.
 
 | Run | Cores | Wall time | CPU minutes | Share of 96e58d2 |
 |---|---|---|---|---|
-| commit 4326c0f, which is commit 96e58d2 with the copies of the bias, buffer and pith_tank limits files that `signoff run` compares with the lock | six (`taskset -c 2-7`) | 42 min 36 s | 225.6 (13,434.7 s user, 102.0 s system) | the reference |
+| commit 4326c0f, which is commit 96e58d2 with the copies of the bias, buffer and pith_tank limits files that `signoff run` compares with the lock | six (`taskset -c 2-7`) | 42 min 36 s | 225.6 (13,434.7 s user, 102.0 s system) | the reference of the first day |
 | commit 1031ec4 | two (`taskset -c 0,1`) | 52 min 37 s | 103.1 (6,131.4 s user, 54.9 s system) | 45.7 % |
 | commit ce04f45, which adds to 1031ec4 only docs, their table script, a Makefile message and the pending list | six (`taskset -c 0-5`) | 18 min 57 s | 102.6 (6,100.3 s user, 56.4 s system) | 45.5 % |
-| commit b3a8756, the last run: ce04f45 with two small clean-ups of the isf code and a design note | two (`taskset -c 0,1`) | 49 min 17 s | 96.5 (5,743.9 s user, 49.1 s system) | 42.8 % |
+| commit b3a8756: ce04f45 with two small clean-ups of the isf code and a design note | two (`taskset -c 0,1`) | 49 min 17 s | 96.5 (5,743.9 s user, 49.1 s system) | 42.8 % |
+| commit 4326c0f again | six (`taskset -c 0-5`) | 55 min 27 s | 291.3 (17,341.3 s user, 139.0 s system) | the reference of the later day |
+| commit 42ec245, the last run: the wider bank of commit 219725d and docs | six (`taskset -c 0-5`) | 28 min 30 s | 155.7 (9,254.1 s user, 88.5 s system) | 53.4 % |
 
-All four ended SIGNOFF PASS for `signoff/core.toml` and `signoff/vco.toml`, and the last three
-wrote the same values.csv. The two-core runs of the same figures differ by 6.8 % in CPU time. The plan allows 60 % now and 75 % once the drawn bias, buffers, top cell and calibration logic are in. A run of
-commit 7e1c988, before the isf bench's 4 ps steps, took 131.5 CPU minutes (58.3 %) and 66 min
-58 s on two cores. The vco bench of commit 96e58d2 at tt alone took 82.4 CPU s on this machine,
-which by the plan's shorter measure (1.8 CPU minutes of CI a CPU second) gives 148 CPU minutes
-as the bound, and the run is within that too.
+All six ended SIGNOFF PASS for `signoff/core.toml` and `signoff/vco.toml`. The runs of commits
+1031ec4, ce04f45 and b3a8756 wrote the same values.csv. The two-core runs of the same figures
+differ by 6.8 % in CPU time. The plan allows 60 % now and 75 % once the drawn bias, buffers, top
+cell and calibration logic are in. A run of commit 7e1c988, before the isf bench's 4 ps steps,
+took 131.5 CPU minutes (58.3 %) and 66 min 58 s on two cores. The last run was not repeated on
+two cores. The reference took 1.29 times the CPU time on the later day, while each bench's run
+in the last run took 1.4 to 1.6 times as long as in the run of commit 1031ec4. On the later day,
+`signoff sim` of the vco bench at tt, alone on one core, took 35.1 CPU s on commit 890757e and
+40.5 s on commit 42ec245, and of tune 192.8 and 185.4 s. Each was run once, so how much of the larger share
+comes from the machine and how much from the wider bank was not separated.
 
 ## Setting up and running
 
@@ -243,8 +259,8 @@ On a fresh machine two commands do all the set-up and the work:
 
 | Command | What it does | Wall time |
 |---|---|---|
-| `make vco` | installs the Python packages, draws and extracts the core, then runs the VCO at the typical corner and prints frequency, amplitude, current and the phase noise estimate | about 7 min (the isf bench) |
-| `.ci/run` | installs make, ngspice, Magic, Netgen and KLayout from Debian where missing (OpenVAF and signoff must be on the machine), then `make test`: the Python packages, pytest, the MIM check, the drawn core, `signoff run` on every configuration in `signoff/`, and the pending list | 49 min on two cores (commit b3a8756) and 19 min on six (commit ce04f45), measured on clean clones with an empty HOME (CI time above) |
+| `make vco` | installs the Python packages, draws and extracts the core, then runs the VCO at the typical corner and prints frequency, amplitude, current and the phase noise estimate | 7 to 11 min, most of it the isf bench |
+| `.ci/run` | installs make, ngspice, Magic, Netgen and KLayout from Debian where missing (OpenVAF and signoff must be on the machine), then `make test`: the Python packages, pytest, the MIM check, the drawn core, `signoff run` on every configuration in `signoff/`, and the pending list | 49 min on two cores (commit b3a8756) and 19 to 29 min on six (commits ce04f45 and 42ec245), measured on clean clones with an empty HOME (CI time above) |
 
 `make plots` redraws the PNG files in `doc/` from the last `signoff run`, and
 `python3 doc/results_table.py` types out the datasheet's results tables from its values. The
