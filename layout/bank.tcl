@@ -146,10 +146,9 @@ proc draw_bank {} {
     # SWITCHES
     # The upper metal2 strap of each switch is a (tankp side), the lower one b. The b straps
     # are led out past the end of the a strap.
-    bank_switch 27 0.0 15.5 5.9
-    bank_switch 52 0.0 44.5 48.6
-    bank_switch 13 0.0 66.0 70.6
-    foreach {y a xs} {15.5 16.88 6.625 44.5 45.88 12.625 66.0 67.38 3.265} {
+    foreach {nf y exit a} {27 15.5 5.9 16.88 52 44.5 48.6 45.88 13 66.0 70.6 67.38} {
+        bank_switch $nf 0.0 $y $exit
+        set xs [expr {($nf * 0.48 + 0.29) / 2.0}]
         set b [expr {2 * $y - $a}]
         rect via2 -2.1 [expr {$a - 0.2}] -0.75 [expr {$a + 0.2}]
         rect metal3 -2.13 [expr {$a - 0.23}] -0.72 [expr {$a + 0.23}]
