@@ -224,7 +224,7 @@ against 1,225 s for the bench of commit 96e58d2 (design notes, ISF packet runs p
 CI is held to a share of the CPU time of commit 96e58d2's CI on the same machine, user plus
 system time from GNU time (`/usr/bin/time -v`), so that it also lands on a machine of two
 cores. The runs below were on clean clones with an empty HOME, on one eight-core machine. The
-first four ran on one day and the last two on a later day, when the same work took more CPU
+first four ran on one day and the last three on a later day, when the same work took more CPU
 time, so each share is taken against the reference run of its own day.
 
 | Run | Cores | Wall time | CPU minutes | Share of 96e58d2 |
@@ -234,18 +234,20 @@ time, so each share is taken against the reference run of its own day.
 | commit ce04f45, which adds to 1031ec4 only docs, their table script, a Makefile message and the pending list | six (`taskset -c 0-5`) | 18 min 57 s | 102.6 (6,100.3 s user, 56.4 s system) | 45.5 % |
 | commit b3a8756: ce04f45 with two small clean-ups of the isf code and a design note | two (`taskset -c 0,1`) | 49 min 17 s | 96.5 (5,743.9 s user, 49.1 s system) | 42.8 % |
 | commit 4326c0f again | six (`taskset -c 0-5`) | 55 min 27 s | 291.3 (17,341.3 s user, 139.0 s system) | the reference of the later day |
-| commit 42ec245, the last run: the wider bank of commit 219725d and docs | six (`taskset -c 0-5`) | 28 min 30 s | 155.7 (9,254.1 s user, 88.5 s system) | 53.4 % |
+| commit 42ec245: the wider bank of commit 219725d and docs | six (`taskset -c 0-5`) | 28 min 30 s | 155.7 (9,254.1 s user, 88.5 s system) | 53.4 % |
+| commit 0e994ff, the last run: 42ec245 with these docs and the bank script's switch loop, which draws the same shapes | six (`taskset -c 0-5`) | 20 min 35 s | 111.0 (6,595.9 s user, 65.7 s system) | 38.1 % |
 
-All six ended SIGNOFF PASS for `signoff/core.toml` and `signoff/vco.toml`. The runs of commits
-1031ec4, ce04f45 and b3a8756 wrote the same values.csv. The two-core runs of the same figures
+All seven ended SIGNOFF PASS for `signoff/core.toml` and `signoff/vco.toml`. The runs of commits
+1031ec4, ce04f45 and b3a8756 wrote the same values.csv, and so did those of 42ec245 and 0e994ff,
+whose CPU times differ by 40 %, so the machine's speed moved within the later day too. The two-core runs of the same figures
 differ by 6.8 % in CPU time. The plan allows 60 % now and 75 % once the drawn bias, buffers, top
 cell and calibration logic are in. A run of commit 7e1c988, before the isf bench's 4 ps steps,
-took 131.5 CPU minutes (58.3 %) and 66 min 58 s on two cores. The last run was not repeated on
-two cores. The reference took 1.29 times the CPU time on the later day, while each bench's run
-in the last run took 1.4 to 1.6 times as long as in the run of commit 1031ec4. On the later day,
+took 131.5 CPU minutes (58.3 %) and 66 min 58 s on two cores. Neither later run was repeated
+on two cores. The reference took 1.29 times the CPU time on the later day, while each bench's run
+in the run of commit 42ec245 took 1.4 to 1.6 times as long as in the run of commit 1031ec4. On the later day,
 `signoff sim` of the vco bench at tt, alone on one core, took 35.1 CPU s on commit 890757e and
-40.5 s on commit 42ec245, and of tune 192.8 and 185.4 s. Each was run once, so how much of the larger share
-comes from the machine and how much from the wider bank was not separated.
+40.5 s on commit 42ec245, and of tune 192.8 and 185.4 s. Each was run once, so how much of 42ec245's larger share
+came from the machine and how much from the wider bank was not separated.
 
 ## Setting up and running
 
@@ -260,7 +262,7 @@ On a fresh machine two commands do all the set-up and the work:
 | Command | What it does | Wall time |
 |---|---|---|
 | `make vco` | installs the Python packages, draws and extracts the core, then runs the VCO at the typical corner and prints frequency, amplitude, current and the phase noise estimate | 7 to 11 min, most of it the isf bench |
-| `.ci/run` | installs make, ngspice, Magic, Netgen and KLayout from Debian where missing (OpenVAF and signoff must be on the machine), then `make test`: the Python packages, pytest, the MIM check, the drawn core, `signoff run` on every configuration in `signoff/`, and the pending list | 49 min on two cores (commit b3a8756) and 19 to 29 min on six (commits ce04f45 and 42ec245), measured on clean clones with an empty HOME (CI time above) |
+| `.ci/run` | installs make, ngspice, Magic, Netgen and KLayout from Debian where missing (OpenVAF and signoff must be on the machine), then `make test`: the Python packages, pytest, the MIM check, the drawn core, `signoff run` on every configuration in `signoff/`, and the pending list | 49 min on two cores (commit b3a8756) and 19 to 29 min on six (commits ce04f45, 42ec245 and 0e994ff), measured on clean clones with an empty HOME (CI time above) |
 
 `make plots` redraws the PNG files in `doc/` from the last `signoff run`, and
 `python3 doc/results_table.py` types out the datasheet's results tables from its values. The
